@@ -1,0 +1,33 @@
+# ==============================================================================
+# Makefile  tachy-column channel
+# ==============================================================================
+PYTHON  ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all codes sequence test unit signoff clean
+
+all: codes
+
+# code sources of the benches
+codes:
+	$(PYTHON) bench/codes.py
+
+# whole channel through the code sequence at typical, with its plot
+sequence: codes
+	signoff sim signoff/channel.toml sequence --corner tt
+	$(PYTHON) doc/plot_sequence.py build/signoff/channel.sim.sequence doc/sequence_tt.png
+
+# every configuration in signoff/, whole, and the tests of the measurement code
+test: codes unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,26 @@
+* pull-up current held at both ends of the range
+* ==============================================================================
+* hold.sp  false-boost check, codes reached by full-scale steps
+* ==============================================================================
+.include bench/rig.sp
+
+* supplies and reference
+VDD   vdd   0     {vdd}
+VDDO  vddo  0     {vdd}
+IREF  ib    0     1u
+
+.include bench/hold_codes.sp
+
+.control
+save far vddo#branch
+tran 10n 140u
+let pullup = -i(vddo)
+meas tran held_high find pullup at=49.9u
+meas tran held_low  find pullup at=94.9u
+meas tran held_mid  find pullup at=139.9u
+let ratio_high = held_high / held_mid
+let ratio_low  = held_low / held_mid
+echo "ratio_low = $&ratio_low"
+echo "ratio_high = $&ratio_high"
+.endc
+.end

@@ -1,0 +1,46 @@
+* loop gain of the buffer in unity gain driving the line
+* ==============================================================================
+* loop.sp  phase margin, loop broken at the inverting input
+* ==============================================================================
+.include bench/line.sp
+.param vin=0.9
+
+* supplies and bias
+VDD   vdd   0     {vdd}
+VDDO  vddo  0     {vdd}
+IREF  ib    0     1u
+RSH   ib    0     100meg
+RSRC  ibias ib    10k
+
+* amplifier with boost and line
+VIN   inp   0     {vin}
+XBIAS ibias vbp vbpc vbnc vdd 0 tachy_bias
+XBUF  inp inn out gate pub vbp vdd vddo 0 tachy_buffer
+XBST  gate pub vbp vbpc vbnc vdd 0 tachy_boost
+XLINE out far tachy_line
+
+* loop break, closed at DC and open above 0.01 Hz
+LBRK  out   inn   1g
+CBRK  inn   src   1
+VAC   src   0     dc 0 ac 1
+
+.control
+set wr_singlescale
+let worst = 360
+foreach level 0.2 0.9 1.6
+  alterparam vin=$level
+  reset
+  ac dec 40 100 100meg
+  let gain = -v(out)/v(inn)
+  let phase = 180 + 180/pi*cph(gain)
+  meas ac ugf when vdb(out)=0
+  meas ac pm find phase when vdb(out)=0
+  if pm < worst
+    let worst = pm
+  end
+  echo "pm_at_$level = $&pm"
+  echo "ugf_mhz_at_$level = $&ugf"
+end
+echo "pm_deg = $&worst"
+.endc
+.end

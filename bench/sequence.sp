@@ -1,0 +1,55 @@
+* code sequence through the whole channel from power-up
+* ==============================================================================
+* sequence.sp  twelve line times after a supply ramp, far end
+* ==============================================================================
+.include bench/rig.sp
+
+* supplies and reference ramp up together in 5 us
+VDD   vdd   0     pwl(0 0 5u {vdd})
+VDDO  vddo  0     pwl(0 0 5u {vdd})
+IREF  ib    0     pwl(0 0 5u 1u)
+
+.include bench/sequence_codes.sp
+
+* input load of the other 479 channels on the used taps
+CT0   t0    0     34p
+CT15  t15   0     34p
+CT16  t16   0     34p
+CT31  t31   0     34p
+
+.control
+set filetype=binary
+tran 10n 360u
+write sequence.raw
+
+* each line: settled at 15 us, level at the end of the 30 us line
+compose codes values 0 31 0 1 0 16 15 16 9 22 31 30
+let missed = 0
+let worst_settle = 0
+let worst_level = 0
+let line = 0
+while line < 12
+  let at_check = line * 30u + 15u
+  let at_end = line * 30u + 29.9u
+  meas tran checked find v(far) at=$&at_check
+  meas tran ended find v(far) at=$&at_end
+  let settle_err = abs(checked - ended)
+  let level_err = abs(ended - (0.2 + 0.0452 * codes[line]))
+  if settle_err > 0.02 or level_err > 0.0226
+    let missed = missed + 1
+  end
+  if settle_err > worst_settle
+    let worst_settle = settle_err
+  end
+  if level_err > worst_level
+    let worst_level = level_err
+  end
+  let line = line + 1
+end
+let worst_settle_mv = worst_settle * 1000
+let worst_level_mv = worst_level * 1000
+echo "missed_steps = $&missed"
+echo "worst_settle_mv = $&worst_settle_mv"
+echo "worst_level_mv = $&worst_level_mv"
+.endc
+.end

@@ -1,0 +1,56 @@
+* full-scale steps of the channel through the line
+* ==============================================================================
+* step.sp  settling of code 0 to 31 and back, far end
+* ==============================================================================
+.include bench/rig.sp
+
+* supplies and reference
+VDD   vdd   0     {vdd}
+VDDO  vddo  0     {vdd}
+IREF  ib    0     1u
+
+.include bench/step_codes.sp
+
+* input load of the other 479 channels on the used taps
+CT0   t0    0     34p
+CT15  t15   0     34p
+CT16  t16   0     34p
+CT31  t31   0     34p
+
+.control
+save far out vdd v(xdut.gate) v(xdut.pub) v(xdut.vbp) v(xdut.xbst.det) v(xdut.xbst.sw) vddo#branch
+tran 5n 95u
+let pullup = -i(vddo)
+
+* final levels at the end of each 45 us hold
+meas tran high find v(far) at=49.9u
+meas tran low  find v(far) at=94.9u
+
+* last exit from the 20 mV band after each edge
+let rise_err = abs(v(far) - high) - 0.02
+let fall_err = abs(v(far) - low) - 0.02
+meas tran rise_end when rise_err=0 cross=last from=5u to=49.9u
+meas tran fall_end when fall_err=0 cross=last from=50u to=94.9u
+let rise_us = (rise_end - 5u) * 1e6
+let fall_us = (fall_end - 50u) * 1e6
+
+* boost and re-arm
+meas tran idle_pullup find pullup at=4.9u
+meas tran peak_pullup max pullup from=5u to=20u
+meas tran held_pullup find pullup at=49.9u
+let boost_ua = peak_pullup * 1e6
+let rearm_ratio = held_pullup / idle_pullup
+
+* switch delay, detector trip to switch gate at mid-supply
+meas tran trip when v(xdut.xbst.det)=0.1 rise=1 from=5u
+let switch_gate = v(xdut.xbst.sw) / v(vdd)
+meas tran open when switch_gate=0.5 rise=1 from=5u
+let switch_ns = (open - trip) * 1e9
+
+echo "rise_us = $&rise_us"
+echo "fall_us = $&fall_us"
+echo "boost_ua = $&boost_ua"
+echo "switch_ns = $&switch_ns"
+echo "rearm_ratio = $&rearm_ratio"
+.endc
+.end

@@ -1,0 +1,32 @@
+* ==============================================================================
+* tachy_buffer.sp  two-stage Miller buffer, PMOS input
+* ==============================================================================
+.subckt tachy_buffer INP INN OUT GATE PUB VBP VDD VDDO VSS
+
+* tail
+XMT   ntail VBP   VDD   VDD  sg13_hv_pmos w=32u  l=2u    ng=4  $ 2 uA, long L for CMRR, 0.37 V headroom at 1.6 V
+
+* input pair, ABBA halves, wells at VDD
+XMPA1 nd    INN   ntail VDD  sg13_hv_pmos w=5u   l=2u    ng=1  $ 20 um2 a side for 1.0 mV sigma
+XMPA2 nd    INN   ntail VDD  sg13_hv_pmos w=5u   l=2u    ng=1
+XMPB1 GATE  INP   ntail VDD  sg13_hv_pmos w=5u   l=2u    ng=1
+XMPB2 GATE  INP   ntail VDD  sg13_hv_pmos w=5u   l=2u    ng=1
+
+* degenerated mirror load
+XMLA  nd    nd    nsa   VSS  sg13_hv_nmos w=10u  l=4u    ng=2  $ 40 um2, moderate inversion
+XMLB  GATE  nd    nsb   VSS  sg13_hv_nmos w=10u  l=4u    ng=2
+XRLA  nsa   VSS   VSS   rppd w=1u   l=63u  b=5              $ 100 kOhm, gm,load/gm1 near 0.5
+XRLB  nsb   VSS   VSS   rppd w=1u   l=63u  b=5
+
+* second stage, three equal parts so the detector copies one
+XM2A  OUT   GATE  VSS   VSS  sg13_hv_nmos w=16u  l=2u    ng=2  $ L = 2 um keeps DIBL near 5 mV/V
+XM2B  OUT   GATE  VSS   VSS  sg13_hv_nmos w=16u  l=2u    ng=2
+XM2C  OUT   GATE  VSS   VSS  sg13_hv_nmos w=16u  l=2u    ng=2
+
+* pull-up, six reference units
+XMU   OUT   PUB   VDDO  VDDO sg13_hv_pmos w=24u  l=0.5u  ng=6  $ 6 uA idle in moderate inversion for the boost
+
+* compensation
+XRZ   GATE  nz    VSS   rppd w=0.5u l=57u  b=0              $ 30 kOhm trial value
+XCC   nz    OUT   cap_cmim w=45u l=45u                      $ 3.0 pF, GBW near 0.8 MHz
+.ends tachy_buffer
