@@ -27,6 +27,6 @@ XM2C  OUT   GATE  VSS   VSS  sg13_hv_nmos w=16u  l=2u    ng=2
 XMU   OUT   PUB   VDDO  VDDO sg13_hv_pmos w=24u  l=0.5u  ng=6  $ 6 uA idle in moderate inversion for the boost
 
 * compensation
-XRZ   GATE  nz    VSS   rppd w=0.5u l=57u  b=0              $ 30 kOhm trial value
+XRZ   GATE  nz    VSS   rppd w=0.5u l=57u  b=0              $ 30 kOhm, zero near the line pole, 59 deg at tt
 XCC   nz    OUT   cap_cmim w=45u l=45u                      $ 3.0 pF, GBW near 0.8 MHz
 .ends tachy_buffer

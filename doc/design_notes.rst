@@ -1,0 +1,44 @@
+==========================
+tachy-column design notes
+==========================
+
+Each failure met in the design is kept here with its cause and fix. A note is also the record of an
+attempt at a missed limit.
+
+1 Degeneration floors GATE during the boost
+===========================================
+
+Seen in a scratch run of bias, buffer and boost at tt. During upward slew the mirror output sinks the
+whole 2 uA tail current through its 100 kOhm degeneration resistor, so GATE stops near 0.41 V
+instead of falling towards VSS. Only 0.23 V of travel is left, of which the trip offset takes about
+0.1 V, and the boosted pull-up reaches 13.4 uA instead of 26 uA. The rising step still settles in
+7.0 us at tt (step bench, schematic). Fix not yet taken: raise the quiescent GATE level or lower the
+degeneration.
+
+2 Detector switch is slow
+=========================
+
+The step bench at tt gives 107 ns from the detector's trip to the switch opening, against a design
+target of 20 ns. The starved 0.25 uA charges the detector output through the first inverter's
+threshold. The pull-up still re-arms at tt (rearm_ratio 0.92). Fix not yet taken: a smaller first
+inverter and a lower cascode drain capacitance.
+
+3 Select edges kick nodes below VSS
+===================================
+
+The sequence bench at tt first gave stress_v of 3.83 V at 3.3 V. The level shifter's falling input
+pulled its released output to -0.52 V through the pull-down's gate-drain capacitance, on the root
+select lines, which carry the least capacitance. Gate capacitors from the complementary input now
+cancel that kick, which brought the shifter outputs to -0.18 V. The tree's inner nodes still go to
+-0.39 V, since the shifter's outputs fall in under 1 ns but rise in 6 to 10 ns and the tree breaks
+a path before it makes the next one, so charge from the falling gates lands on a released node.
+The row device_stress stays listed. Fix not yet taken: shifter outputs with equal edges.
+
+4 Pull-up stranded when IBIAS comes late
+========================================
+
+The startup bench applies VDD first and IBIAS 20 us later, with the line at 0 V and code 0. At tt the
+far end reached code 0's level only after 23 us, and the next full-scale rise ended at 0.54 V, because
+the switch opened while VBP was still falling and left PUB near VDD with the pull-up nearly off. At
+ff_hot the far end never reached its level. Fix not yet taken: a weak, always-on path from PUB to VBP
+that is slow against the boost.
