@@ -140,4 +140,16 @@ XP4_0   N4_0   S4    VIN    VDD  sg13_hv_pmos w=2u   l=0.4u  ng=1
 XN4_1   N4_1   S4    VIN    VSS  sg13_hv_nmos w=1u   l=0.45u ng=1
 XP4_1   N4_1   SN4   VIN    VDD  sg13_hv_pmos w=2u   l=0.4u  ng=1
 
+* estimated wire loads, 0.08 fF/um of metal 1 and 2
+CWS0   S0    VSS   13f   $ 160 um along 16 gate pairs
+CWSN0  SN0   VSS   13f
+CWS1   S1    VSS   6f    $ 80 um along 8 gate pairs
+CWSN1  SN1   VSS   6f
+CWS2   S2    VSS   3f    $ 40 um along 4 gate pairs
+CWSN2  SN2   VSS   3f
+CWS3   S3    VSS   2f    $ 20 um along 2 gate pairs
+CWSN3  SN3   VSS   2f
+CWS4   S4    VSS   1f    $ 10 um to the root pair
+CWSN4  SN4   VSS   1f
+CWVIN  VIN   VSS   4f    $ 50 um to the input pair
 .ends tachy_tree
