@@ -22,10 +22,15 @@ meas tran low  find v(far) at=59.9u
 meas tran high find v(far) at=104.9u
 let wake_err = abs(v(far) - low) - 0.02
 let rise_err = abs(v(far) - high) - 0.02
-meas tran wake_end when wake_err=0 cross=last from=25u to=59.9u
+meas tran wake_end when wake_err=0 cross=last from=0 to=59.9u
 meas tran rise_end when rise_err=0 cross=last from=60u to=104.9u
 let wake_us = (wake_end - 25u) * 1e6
 let rise_us = (rise_end - 60u) * 1e6
+
+* a hot channel can settle on leakage before IBIAS is complete
+if wake_us < 0
+  let wake_us = 0
+end
 echo "wake_us = $&wake_us"
 echo "rise_us = $&rise_us"
 .endc

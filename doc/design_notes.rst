@@ -38,7 +38,20 @@ The row device_stress stays listed. Fix not yet taken: shifter outputs with equa
 ========================================
 
 The startup bench applies VDD first and IBIAS 20 us later, with the line at 0 V and code 0. At tt the
-far end reached code 0's level only after 23 us, and the next full-scale rise ended at 0.54 V, because
-the switch opened while VBP was still falling and left PUB near VDD with the pull-up nearly off. At
-ff_hot the far end never reached its level. Fix not yet taken: a weak, always-on path from PUB to VBP
-that is slow against the boost.
+far end reached code 0's level only after 23 us, and the next full-scale rise ended at 0.54 V. With
+no bias, GATE sits near 0.12 V, both detector branches run on leakage and the starved branch wins, so
+the switch opens about 7 us after VDD. PUB keeps the unbiased VBP of 2.88 V while IBIAS later takes
+VBP to 2.64 V, so the pull-up stays nearly off and holds GATE below the trip level for good. At
+ff_hot and fs_hot, leakage runs the channel before IBIAS and it settles by 24 us.
+
+Fix: a 20 nA bleed from PUB, six sg13_hv_nmos of 0.3 um by 10 um in series biased from VBNC at 1/25
+of the bias diode, with a minimum NMOS on SW at the bottom so that it conducts only while the switch
+is open and draws nothing at idle. The startup bench (schematic) now gives wake_us 2.5 and rise_us
+6.0 at tt, 3.1 and 6.4 at ss_cold and 4.2 and 8.6 at sf_cold. The bench counts a far end that settled
+before IBIAS was complete as a wake time of 0 (ff_hot gives 0 and 5.6 us). The bleed also deepens
+the boost. The step bench rises in 6.0 us at tt (was 7.0 us, boost_ua 21.1) and in 7.8 us at sf_cold
+(was 10.0 us), with iq_ua 9.91, the hold ratios and the phase margin at tt unchanged.
+
+A first bleed without the SW device drew its 20 nA from VBP through the closed switch, which raised
+iq_ua to 10.14. A slow path from PUB to VBP of 100 MOhm, tried as an ideal resistor since rppd cannot
+reach it in sane area, woke in 15.1 us at sf_cold and weakened the boost.
