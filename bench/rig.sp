@@ -2,8 +2,9 @@
 * rig.sp  supplies, bias current, string and line around one channel
 * ==============================================================================
 
-* 1 uA column reference, shunted and reached through 10 kOhm, IREF in the deck
+* 1 uA column reference, shunted, with its line capacitance, through 10 kOhm, IREF in the deck
 RSH   ib    0     100meg
+CSH   ib    0     2p
 RSRC  ibias ib    10k
 
 * string between REFL and REFH, 20 Ohm drives
