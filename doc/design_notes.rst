@@ -29,10 +29,18 @@ inverter and a lower cascode drain capacitance.
 The sequence bench at tt first gave stress_v of 3.83 V at 3.3 V. The level shifter's falling input
 pulled its released output to -0.52 V through the pull-down's gate-drain capacitance, on the root
 select lines, which carry the least capacitance. Gate capacitors from the complementary input now
-cancel that kick, which brought the shifter outputs to -0.18 V. The tree's inner nodes still go to
--0.39 V, since the shifter's outputs fall in under 1 ns but rise in 6 to 10 ns and the tree breaks
-a path before it makes the next one, so charge from the falling gates lands on a released node.
-The row device_stress stays listed. Fix not yet taken: shifter outputs with equal edges.
+cancel that kick. The tree's inner nodes still went to -0.39 V at tt and -0.46 V at ff_hot (N4_0 on
+the step from code 16 to 15), because the shifter's outputs fell in under 1 ns but rose in 3 to 14 ns.
+The tree broke a path before it made the next, and the falling select lines kicked the released node.
+
+Plain output inverters were tried first. They left the edges 2 ns apart, the other way round, and gave
+0.12 V of excess at tt. Each output now comes through a chain on VDD. The fast fall of a core node
+passes through a starved PMOS into a 3.5u/2u gate capacitor that copies the slow rise of the other
+core node, so S and SN switch within 0.4 to 0.6 ns of each other at every corner, and the tree makes
+its next path before it breaks the last. A lead below about 0.2 ns let the break come first at
+ff_hot and took N4_0 to -0.42 V. In the full sign-off run (sequence bench, schematic) stress_excess_v
+is now 0.047 V at tt and 0.054 V at ff_hot, set by S0 rising above VDD while SN0 leads. The code inputs still
+dip about 50 mV below VSS through the compensation capacitors.
 
 4 Pull-up stranded when IBIAS comes late
 ========================================
@@ -49,9 +57,22 @@ of the bias diode, with a minimum NMOS on SW at the bottom so that it conducts o
 is open and draws nothing at idle. The startup bench (schematic) now gives wake_us 2.5 and rise_us
 6.0 at tt, 3.1 and 6.4 at ss_cold and 4.2 and 8.6 at sf_cold. The bench counts a far end that settled
 before IBIAS was complete as a wake time of 0 (ff_hot gives 0 and 5.6 us). The bleed also deepens
-the boost. The step bench rises in 6.0 us at tt (was 7.0 us, boost_ua 21.1) and in 7.8 us at sf_cold
-(was 10.0 us), with iq_ua 9.91, the hold ratios and the phase margin at tt unchanged.
+the boost. The step bench rises in 6.0 us at tt (was 7.0 us, boost_ua 21.2) and in 8.7 us at sf_cold
+(was 10.0 us) in the full sign-off run, with iq_ua 9.91, the hold ratios and the phase margin at tt unchanged.
 
 A first bleed without the SW device drew its 20 nA from VBP through the closed switch, which raised
 iq_ua to 10.14. A slow path from PUB to VBP of 100 MOhm, tried as an ideal resistor since rppd cannot
 reach it in sane area, woke in 15.1 us at sf_cold and weakened the boost.
+
+5 Timestep failures
+===================
+
+With the bleed and the estimated wire loads in place, runs began to stop with "timestep too small"
+at the IBIAS source node: the sequence bench at tt 0.6 us after the code edge at 30 us, the startup
+bench at tt and two mismatch samples of the step bench at sf_cold. Removing any one of several small
+capacitors let a run finish, so the failure is numerical, and it comes where the detector output
+crosses the inverter threshold on sub-microamp currents. A shunt of 1 TOhm on every node (ngspice
+option rshunt) cured the sequence at tt but broke the sequence at sf_cold and a step sample. The
+current tolerance is now 1e-14 A (option abstol), far below the 20 nA bleed and the 250 nA starved
+source. The three runs that had failed then finished, and rise_us of the failing step sample moved
+by less than 0.01%.
