@@ -23,7 +23,7 @@ def write_binary(path, names, rows):
 
 def test_ascii_case_known_answer():
     # far is a bench net and is left out
-    worst, supply = stress.stress(CASES / "stress_ascii.raw")
+    worst, supply = stress.stress(CASES / "stress_ascii.txt")
     assert worst == pytest.approx(3.5)     # 3.3 V over -0.2 V at the last point
     assert supply == pytest.approx(3.3)
 
