@@ -18,7 +18,7 @@ CT16  t16   0     34p
 CT31  t31   0     34p
 
 .control
-save far out vdd v(xdut.gate) v(xdut.pub) v(xdut.vbp) v(xdut.xbst.det) v(xdut.xbst.sw) vddo#branch
+save far out vdd v(xdut.gate) v(xdut.pub) v(xdut.vbp) v(xdut.xbst.det) v(xdut.sw) vddo#branch
 tran 5n 95u
 let pullup = -i(vddo)
 
@@ -34,6 +34,27 @@ meas tran fall_end when fall_err=0 cross=last from=50u to=94.9u
 let rise_us = (rise_end - 5u) * 1e6
 let fall_us = (fall_end - 50u) * 1e6
 
+* slew rates, 10 to 90%, and overshoot of the rise
+let swing = high - low
+let level_10 = low + 0.1 * swing
+let level_90 = low + 0.9 * swing
+meas tran rise_10 when v(far)=$&level_10 rise=1 from=5u
+meas tran rise_90 when v(far)=$&level_90 rise=1 from=5u
+meas tran fall_90 when v(far)=$&level_90 fall=1 from=50u
+meas tran fall_10 when v(far)=$&level_10 fall=1 from=50u
+let rise_slew = 0.8 * swing / (rise_90 - rise_10) / 1e6
+let fall_slew = 0.8 * swing / (fall_10 - fall_90) / 1e6
+meas tran peak_far max v(far) from=5u to=49.9u
+let overshoot_mv = (peak_far - high) * 1000
+
+* switch openings during the rise
+let switch_gate = v(xdut.sw) / v(vdd)
+let points = length(time)
+let open_now = switch_gate[1,points-1] gt 0.5
+let open_before = switch_gate[0,points-2] gt 0.5
+let in_rise = (time[1,points-1] gt 5u) * (time[1,points-1] lt 49.9u)
+let boost_openings = mean(((open_now - open_before) gt 0.5) * in_rise) * (points - 1)
+
 * boost and re-arm
 meas tran idle_pullup find pullup at=4.9u
 meas tran peak_pullup max pullup from=5u to=20u
@@ -43,12 +64,15 @@ let rearm_ratio = held_pullup / idle_pullup
 
 * switch delay, detector trip to switch gate at mid-supply
 meas tran trip when v(xdut.xbst.det)=0.1 rise=1 from=5u
-let switch_gate = v(xdut.xbst.sw) / v(vdd)
 meas tran open when switch_gate=0.5 rise=1 from=5u
 let switch_ns = (open - trip) * 1e9
 
 echo "rise_us = $&rise_us"
 echo "fall_us = $&fall_us"
+echo "rise_slew = $&rise_slew"
+echo "fall_slew = $&fall_slew"
+echo "overshoot_mv = $&overshoot_mv"
+echo "boost_openings = $&boost_openings"
 echo "boost_ua = $&boost_ua"
 echo "switch_ns = $&switch_ns"
 echo "rearm_ratio = $&rearm_ratio"

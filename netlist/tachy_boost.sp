@@ -1,18 +1,16 @@
 * ==============================================================================
 * tachy_boost.sp  slew-sense boost of the pull-up gate
 * ==============================================================================
-.subckt tachy_boost GATE PUB VBP VBPC VBNC VDD VSS
+.subckt tachy_boost GATE PUB VBP VBPC VBNC DB SW VDD VSS
 
 * detector, a third of the second stage
 XMD   nd    GATE  VSS   VSS  sg13_hv_nmos w=16u  l=2u    ng=2  $ same W and L as one second-stage part
 XMDC  DET   VBNC  nd    VSS  sg13_hv_nmos w=2u   l=0.45u ng=1  $ cascode, holds nd near 0.3 V
 
-* starved pull-up, 1/8 of the copy's idle current
-XMS1  ns1   VBP   VDD   VDD  sg13_hv_pmos w=4u   l=0.5u  ng=1  $ four reference units in series, 0.25 uA
+* starved pull-up, 1/4 of the copy's idle current
+XMS1  ns1   VBP   VDD   VDD  sg13_hv_pmos w=4u   l=0.5u  ng=1  $ two reference units in series, 0.5 uA, trips 75 mV down
 XMS2  ns2   VBP   ns1   VDD  sg13_hv_pmos w=4u   l=0.5u  ng=1
-XMS3  ns3   VBP   ns2   VDD  sg13_hv_pmos w=4u   l=0.5u  ng=1
-XMS4  ns4   VBP   ns3   VDD  sg13_hv_pmos w=4u   l=0.5u  ng=1
-XMSC  DET   VBPC  ns4   VDD  sg13_hv_pmos w=1u   l=0.45u ng=1  $ small drain keeps DET near 3 fF
+XMSC  DET   VBPC  ns2   VDD  sg13_hv_pmos w=1u   l=0.45u ng=1  $ small drain keeps DET near 3 fF
 
 * inverter pair
 XMI1N DB    DET   VSS   VSS  sg13_hv_nmos w=1u   l=0.45u ng=1  $ low threshold trips early

@@ -1,10 +1,14 @@
 * ==============================================================================
 * tachy_buffer.sp  two-stage Miller buffer, PMOS input
 * ==============================================================================
-.subckt tachy_buffer INP INN OUT GATE PUB VBP VDD VDDO VSS
+.subckt tachy_buffer INP INN OUT GATE PUB VBP BOOSTN BOOST VDD VDDO VSS
 
 * tail
-XMT   ntail VBP   VDD   VDD  sg13_hv_pmos w=32u  l=2u    ng=4  $ 2 uA, long L for CMRR, 0.37 V headroom at 1.6 V
+XMT   ntail VBP   VDD   VDD  sg13_hv_pmos w=32u  l=2u    ng=4  $ 1.0 uA at tt, long L for CMRR, 0.37 V headroom at 1.6 V
+
+* slew tail, on only while the boost is tripped
+XMTX  ntx   VBP   VDD   VDD  sg13_hv_pmos w=8u   l=0.5u  ng=2  $ two reference units, 2 uA more while slewing
+XMTE  ntail BOOSTN ntx  VDD  sg13_hv_pmos w=4u   l=0.45u ng=1  $ enable, 0.1 V drop at 2 uA
 
 * input pair, ABBA halves, wells at VDD
 XMPA1 nd    INN   ntail VDD  sg13_hv_pmos w=5u   l=2u    ng=1  $ 20 um2 a side for 1.0 mV sigma
