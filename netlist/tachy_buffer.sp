@@ -23,13 +23,6 @@ XM2A  OUT   GATE  VSS   VSS  sg13_hv_nmos w=16u  l=2u    ng=2  $ L = 2 um keeps 
 XM2B  OUT   GATE  VSS   VSS  sg13_hv_nmos w=16u  l=2u    ng=2
 XM2C  OUT   GATE  VSS   VSS  sg13_hv_nmos w=16u  l=2u    ng=2
 
-* estimated wire loads, 0.08 fF/um of metal 1 and 2
-CWG   GATE  VSS   12f                                       $ 150 um to three parts, RZ and the detector
-CWD   nd    VSS   3f
-CWT   ntail VSS   3f
-CWU   PUB   VSS   6f                                        $ 80 um to pull-up, switch and CC1
-CWO   OUT   VSS   10f
-
 * pull-up, six reference units
 XMU   OUT   PUB   VDDO  VDDO sg13_hv_pmos w=24u  l=0.5u  ng=6  $ 6 uA idle in moderate inversion for the boost
 

@@ -1,0 +1,400 @@
+# ==============================================================================
+# draw.py  layout of tachy_buffer and tachy_boost
+# ==============================================================================
+import os
+import sys
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path[:0] = [os.path.join(KIT, "python"),
+                os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+
+OUT_DIR = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
+
+# ------------------------------------------------------------------------------
+# Layers and rules
+# ------------------------------------------------------------------------------
+LAYER = {
+    "Activ": (1, 0),   "GatPoly": (5, 0),  "Cont": (6, 0),     "pSD": (14, 0),
+    "NWell": (31, 0),  "TGO": (44, 0),     "M1": (8, 0),       "Via1": (19, 0),
+    "M2": (10, 0),     "Via2": (29, 0),    "M3": (30, 0),      "Via3": (49, 0),
+    "M4": (50, 0),     "Via4": (66, 0),    "M5": (67, 0),      "TM1": (126, 0),
+}
+METALS = ["M1", "M2", "M3", "M4", "M5", "TM1"]
+CUTS   = ["Via1", "Via2", "Via3", "Via4"]
+
+WIRE    = 0.40    # wire width on every metal, as wide as a via pad to leave no notches
+PAD     = 0.40    # metal square around a via cut, also meets the M2 to M4 minimum area
+CUT     = 0.19
+BUS     = 0.40    # height of the source, drain and gate bars of a device
+BUS_GAP = 0.60    # active edge to the first bar
+BAR_GAP = 1.30    # active edge to the gate bar
+TIE_GAP = 0.60    # active edge to the outer edge of a dummy's tie bar
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def box(x1, y1, x2, y2):
+    return db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
+
+
+# ------------------------------------------------------------------------------
+# Drawing of one cell
+# ------------------------------------------------------------------------------
+class Drawing:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.pins = {}     # "XM1.D" -> (net, layer, Box)
+
+    def shape(self, layer, b):
+        self.cell.shapes(self.layout.layer(*LAYER[layer])).insert(b)
+
+    def pcell(self, name, params, x, y, rotation=0):
+        variant = self.layout.create_cell(name, "SG13_dev", params)
+        trans = db.Trans(rotation, False, um(x), um(y))
+        self.cell.insert(db.CellInstArray(variant.cell_index(), trans))
+        return variant, trans
+
+    def shapes_of(self, variant, trans, layer):
+        region = db.Region(variant.begin_shapes_rec(self.layout.layer(*LAYER[layer]))).merged()
+        return sorted((trans * polygon.bbox() for polygon in region.each()), key=lambda b: (b.left, b.bottom))
+
+    def pin(self, name, net, layer, b):
+        self.pins[name] = (net, layer, b)
+        self.shape(layer, b)
+
+    # MOS device with its source, drain and gate bars -------------------------
+    def mos(self, name, kind, drain, gate, source, size, x, y, drain_side="top",
+            gate_side="top", swap=False, tie="left"):
+        variant, trans = self.pcell(kind, size, x, y)
+        strips = self.shapes_of(variant, trans, "M1")
+        fingers = self.shapes_of(variant, trans, "GatPoly")
+        active = self.shapes_of(variant, trans, "Activ")[0]
+        top, bottom = active.top / 1000, active.bottom / 1000
+        left, right = active.left / 1000, active.right / 1000
+
+        def bar(side, offset, height=BUS):
+            return (top + offset, top + offset + height) if side == "top" else (bottom - offset - height, bottom - offset)
+
+        roles = ["S" if index % 2 == 0 else "D" for index in range(len(strips))]
+        if swap and len(strips) == 2:
+            roles.reverse()
+        source_side = "bottom" if drain_side == "top" else "top"
+        for role, net, side in (("S", source, source_side), ("D", drain, drain_side)):
+            y1, y2 = bar(side, BUS_GAP)
+            for strip, owner in zip(strips, roles):
+                if owner == role:
+                    self.shape("M1", db.Box(strip.left, um(min(y1, top if side == "top" else bottom)),
+                                            strip.right, um(max(y2, bottom if side == "bottom" else top))))
+            self.pin(f"{name}.{role}", net, "M1", box(left - 0.05, y1, right + 0.05, y2))
+
+        y1, y2 = bar(gate_side, BAR_GAP)
+        first, last = fingers[0].left / 1000, fingers[-1].right / 1000
+        for finger in fingers:
+            end = finger.top / 1000 if gate_side == "top" else finger.bottom / 1000
+            self.shape("GatPoly", box(finger.left / 1000, end, finger.right / 1000, y2 if gate_side == "top" else y1))
+            length = (finger.right - finger.left) / 1000
+            count = max(1, int((length - 0.14 + 0.18) / 0.34))
+            start = (finger.left + finger.right) / 2000 - (count - 1) * 0.17
+            for index in range(count):
+                cx, cy = start + index * 0.34, (y1 + y2) / 2
+                self.shape("Cont", box(cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08))
+        self.shape("GatPoly", box(first, y1, last, y2))
+        self.pin(f"{name}.G", gate, "M1", box(first, y1, last, y2))
+
+        # dummy: source, drain and gate bars joined beside the device
+        if drain == gate == source:
+            bars = [self.pins[f"{name}.{role}"][2] for role in "SDG"]
+            low, high = min(b.bottom for b in bars) / 1000, max(b.top for b in bars) / 1000
+            edge = left - TIE_GAP if tie == "left" else right + TIE_GAP
+            inner = edge + WIRE if tie == "left" else edge - WIRE
+            self.pin(f"{name}.T", drain, "M1", box(edge, low, inner, high))
+            for b in bars:
+                self.shape("M1", box(edge, b.bottom / 1000, b.left / 1000 if tie == "left" else b.right / 1000, b.top / 1000))
+
+    # taps, resistors, capacitors -------------------------------------------
+    def tap(self, name, kind, net, length, x, y):
+        variant, trans = self.pcell(kind, {"w": f"{length}u", "l": "1u"}, x, y)
+        self.pins[name] = (net, "M1", self.shapes_of(variant, trans, "M1")[0])
+
+    def resistor(self, name, first, second, size, x, y):
+        variant, trans = self.pcell("rppd", size, x, y)
+        ends = sorted(self.shapes_of(variant, trans, "M1"), key=lambda b: (b.left, b.bottom))
+        self.pins[f"{name}.1"] = (first, "M1", ends[0])
+        self.pins[f"{name}.2"] = (second, "M1", ends[1])
+
+    def capacitor(self, name, top, bottom, size, x, y):
+        """MIM with its top plate brought out on the left and its bottom plate below, both to Metal3."""
+        self.pcell("cmim", size, x, y)
+        side = float(size["w"].rstrip("u"))
+        stack = {"vn_columns": 2, "vn_rows": 2, "vt1_columns": 1, "vt1_rows": 1}
+        middle = y + side / 2
+        self.shape("TM1", box(x - 3.5, middle - 1.0, x + 1.0, middle + 1.0))
+        self.pcell("via_stack", dict(stack, b_layer="Metal3", t_layer="TopMetal1"), x - 2.7, middle)
+        self.pins[f"{name}.T"] = (top, "M3", box(x - 3.05, middle - 0.3, x - 2.35, middle + 0.3))
+        self.shape("M5", box(x + 1.0, y - 3.0, x + 2.4, y))
+        self.pcell("via_stack", dict(stack, b_layer="Metal3", t_layer="Metal5"), x + 1.7, y - 2.3)
+        self.pins[f"{name}.B"] = (bottom, "M3", box(x + 1.35, y - 2.6, x + 2.05, y - 2.0))
+
+    # wires and the vias that they imply -------------------------------------
+    def point(self, spec):
+        if isinstance(spec, str):
+            centre = self.pins[spec][2].center()
+            return centre.x / 1000, centre.y / 1000
+        x, y = spec
+        if isinstance(x, str):
+            x = self.pins[x][2].center().x / 1000
+        if isinstance(y, str):
+            y = self.pins[y][2].center().y / 1000
+        return x, y
+
+    def nets(self, table, width=WIRE):
+        for net, wires in table.items():
+            shapes = [(layer, b) for owner, layer, b in self.pins.values() if owner == net]
+            corners = []
+            for layer, *specs in wires:
+                points = [self.point(spec) for spec in specs]
+                for (x1, y1), (x2, y2) in zip(points, points[1:]):
+                    if abs(x1 - x2) > 1e-6 and abs(y1 - y2) > 1e-6:
+                        raise ValueError(f"{net}: wire {(x1, y1)} to {(x2, y2)} is not straight")
+                    half = width / 2
+                    b = box(x1 - half, y1 - half, x2 + half, y2 + half)
+                    self.shape(layer, b)
+                    shapes.append((layer, b))
+                corners += [(layer, x, y) for x, y in points]
+            done = set()
+            for layer, x, y in corners:
+                spot = db.Point(um(x), um(y))
+                for other, b in shapes:
+                    if other != layer and b.contains(spot):
+                        low, high = sorted((METALS.index(layer), METALS.index(other)))
+                        if (x, y, low, high) not in done:
+                            done.add((x, y, low, high))
+                            self.via(x, y, low, high)
+
+    def via(self, x, y, low, high):
+        for level in range(low, high):
+            self.shape(CUTS[level], box(x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2))
+        for level in range(low, high + 1):
+            self.shape(METALS[level], box(x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2))
+
+    def label(self, net, spec, layer="M3"):
+        x, y = self.point(spec)
+        self.cell.shapes(self.layout.layer(LAYER[layer][0], 25)).insert(db.Text(net, um(x), um(y)))
+
+    def well(self, layer, x1, y1, x2, y2):
+        self.shape(layer, box(x1, y1, x2, y2))
+
+
+def mos_size(w, l, ng=1):
+    return {"w": w, "l": l, "ng": ng}
+
+
+def draw(layout, name, devices, taps, nets, labels, wells, resistors=(), capacitors=()):
+    cell = Drawing(layout, name)
+    for entry in devices:
+        device, kind, drain, gate, source, size, (x, y), options = (*entry, {})[:8]
+        cell.mos(device, kind, drain, gate, source, size, x, y, **options)
+    for entry in taps:
+        cell.tap(*entry)
+    for entry in resistors:
+        cell.resistor(*entry)
+    for entry in capacitors:
+        cell.capacitor(*entry)
+    cell.nets(nets)
+    for layer, *corners in wells:
+        cell.well(layer, *corners)
+    for net, spec, *layer in labels:
+        cell.label(net, spec, *layer)
+    return cell
+
+
+# ==============================================================================
+# tachy_buffer
+# ==============================================================================
+PAIR   = mos_size("5u", "2u")
+TAIL   = mos_size("8u", "2u")
+LOAD   = mos_size("5u", "4u")
+STAGE  = mos_size("8u", "2u")
+PULLUP = mos_size("4u", "0.5u")
+
+# rows (active bottom) and columns
+N2, N1, P2, P1, PT, PU = 4.0, 16.7, 27.5, 36.5, 45.5, 47.0
+DOWN = {"drain_side": "bottom"}
+
+BUFFER_DEVICES = [
+    # name     pcell     drain    gate    source   size                              place           options
+    # second stage, three parts between dummies
+    ("DN2L",   "nmosHV", "VSS",   "VSS",  "VSS",   STAGE,                            (24.00, N2)),
+    ("XM2A",   "nmosHV", "OUT",   "GATE", "VSS",   mos_size("16u", "2u", 2),         (27.68, N2)),
+    ("XM2B",   "nmosHV", "OUT",   "GATE", "VSS",   mos_size("16u", "2u", 2),         (33.74, N2)),
+    ("XM2C",   "nmosHV", "OUT",   "GATE", "VSS",   mos_size("16u", "2u", 2),         (39.80, N2)),
+    ("DN2R",   "nmosHV", "VSS",   "VSS",  "VSS",   STAGE,                            (45.86, N2), {"tie": "right"}),
+
+    # load mirror, halves in ABBA
+    ("DN1L",   "nmosHV", "VSS",   "VSS",  "VSS",   LOAD,                             (24.00, N1)),
+    ("XMLA1",  "nmosHV", "nd",    "nd",   "nsa",   LOAD,                             (29.68, N1)),
+    ("XMLB1",  "nmosHV", "GATE",  "nd",   "nsb",   LOAD,                             (35.36, N1)),
+    ("XMLB2",  "nmosHV", "GATE",  "nd",   "nsb",   LOAD,                             (41.04, N1), {"swap": True}),
+    ("XMLA2",  "nmosHV", "nd",    "nd",   "nsa",   LOAD,                             (46.72, N1), {"swap": True}),
+    ("DN1R",   "nmosHV", "VSS",   "VSS",  "VSS",   LOAD,                             (52.40, N1), {"tie": "right"}),
+
+    # input pair, common centroid over two rows
+    ("DP2L",   "pmosHV", "VDD",   "VDD",  "VDD",   PAIR,                             (30.00, P2), DOWN),
+    ("XMPB2",  "pmosHV", "GATE",  "INP",  "ntail", PAIR,                             (33.68, P2), DOWN),
+    ("XMPA2",  "pmosHV", "nd",    "INN",  "ntail", PAIR,                             (37.36, P2), DOWN),
+    ("DP2R",   "pmosHV", "VDD",   "VDD",  "VDD",   PAIR,                             (41.04, P2), dict(DOWN, tie="right")),
+    ("DP1L",   "pmosHV", "VDD",   "VDD",  "VDD",   PAIR,                             (30.00, P1), DOWN),
+    ("XMPA1",  "pmosHV", "nd",    "INN",  "ntail", PAIR,                             (33.68, P1), DOWN),
+    ("XMPB1",  "pmosHV", "GATE",  "INP",  "ntail", PAIR,                             (37.36, P1), DOWN),
+    ("DP1R",   "pmosHV", "VDD",   "VDD",  "VDD",   PAIR,                             (41.04, P1), dict(DOWN, tie="right")),
+
+    # tail
+    ("DTL",    "pmosHV", "VDD",   "VDD",  "VDD",   TAIL,                             (28.42, PT), DOWN),
+    ("XMT",    "pmosHV", "ntail", "VBP",  "VDD",   mos_size("32u", "2u", 4),         (32.10, PT), DOWN),
+    ("DTR",    "pmosHV", "VDD",   "VDD",  "VDD",   TAIL,                             (42.92, PT), dict(DOWN, tie="right")),
+
+    # pull-up, own well on VDDO
+    ("DUL",    "pmosHV", "VDDO",  "VDDO", "VDDO",  PULLUP,                           (50.00, PU), DOWN),
+    ("XMU",    "pmosHV", "OUT",   "PUB",  "VDDO",  mos_size("24u", "0.5u", 6),       (52.18, PU), DOWN),
+    ("DUR",    "pmosHV", "VDDO",  "VDDO", "VDDO",  PULLUP,                           (58.76, PU), dict(DOWN, tie="right")),
+]
+
+BUFFER_TAPS = [
+    # name     pcell     net      length  x      y
+    ("TAPS",   "ptap1",  "VSS",   35.5,   23.0,  1.0),
+    ("NBOT",   "ntap1",  "VDD",   17.0,   28.5,  25.0),
+    ("NTOP",   "ntap1",  "VDD",   17.0,   28.5,  56.2),
+    ("NTAPO",  "ntap1",  "VDDO",  9.0,    50.5,  53.6),
+]
+
+BUFFER_RESISTORS = [
+    # name     first    second  size                                    x      y
+    ("XRLA",   "VSS",   "nsa",  {"w": "1u",   "l": "63u", "b": 5},      0.0,   3.0),
+    ("XRLB",   "VSS",   "nsb",  {"w": "1u",   "l": "63u", "b": 5},      8.5,   3.0),
+    ("XRZ",    "GATE",  "nz",   {"w": "0.5u", "l": "57u", "b": 0},      17.0,  3.0),
+]
+
+BUFFER_CAPACITORS = [
+    # name     top     bottom  size                            x      y
+    ("XCC",    "nz",   "OUT",  {"w": "45u", "l": "45u"},        63.0,  12.0),
+]
+
+BUFFER_NETS = {
+    "VSS": [
+        ("M1", (23.60, "XM2A.S"), (48.94, "XM2A.S")),
+        ("M1", (25.0, "TAPS"), (25.0, "XM2A.S")),
+        ("M1", (30.0, "TAPS"), (30.0, "XM2A.S")),
+        ("M1", (36.0, "TAPS"), (36.0, "XM2A.S")),
+        ("M1", (42.0, "TAPS"), (42.0, "XM2A.S")),
+        ("M1", (47.0, "TAPS"), (47.0, "XM2A.S")),
+        ("M1", (23.60, 13.0), (23.60, 16.5)),
+        ("M1", (57.48, 16.5), (57.48, "TAPS")),
+        ("M2", "XRLA.1", ("XRLA.1", 1.5), (25.0, 1.5)),
+        ("M2", "XRLB.1", ("XRLB.1", 1.5)),
+    ],
+    "nsa": [
+        ("M2", "XRLA.2", ("XRLA.2", 14.3)),
+        ("M3", ("XRLA.2", 14.3), (50.0, 14.3)),
+        ("M2", (31.0, "XMLA1.S"), (31.0, 14.3)),
+        ("M2", (50.0, "XMLA2.S"), (50.0, 14.3)),
+    ],
+    "nsb": [
+        ("M1", "XMLB1.S", "XMLB2.S"),
+        ("M2", "XRLB.2", ("XRLB.2", 15.1)),
+        ("M3", ("XRLB.2", 15.1), (37.0, 15.1)),
+        ("M2", (37.0, 15.1), (37.0, "XMLB1.S")),
+    ],
+    "GATE": [
+        ("M1", "XMLB1.D", "XMLB2.D"),
+        ("M1", "XM2A.G", "XM2C.G"),
+        ("M2", (40.5, "XMLB1.D"), (40.5, "XM2A.G")),
+        ("M2", (35.6, "XMPB2.D"), (35.6, "XMLB1.D")),
+        ("M2", (39.4, "XMPB1.D"), (39.4, "XMLB1.D")),
+        ("M2", "XRZ.1", ("XRZ.1", "XM2A.G")),
+        ("M3", ("XRZ.1", "XM2A.G"), (40.5, "XM2A.G")),
+    ],
+    "nd": [
+        ("M1", "XMLA1.G", "XMLA2.G"),
+        ("M1", (34.28, "XMLA1.D"), (34.28, "XMLA1.G")),
+        ("M1", (47.30, "XMLA2.D"), (47.30, "XMLA2.G")),
+        ("M2", (38.0, "XMPA2.D"), (38.0, "XMLA1.G")),
+        ("M2", (34.2, "XMPA1.D"), (34.2, "XMLA1.G")),
+    ],
+    "ntail": [
+        ("M1", "XMPB2.S", "XMPA2.S"),
+        ("M1", "XMPA1.S", "XMPB1.S"),
+        ("M2", (36.86, "XMT.D"), (36.86, "XMPA1.S"), (36.86, "XMPB2.S")),
+    ],
+    "INN": [
+        ("M2", (34.6, "XMPA1.G"), (34.6, 43.6)),
+        ("M2", (38.2, "XMPA2.G"), (38.2, 43.6)),
+        ("M3", (34.6, 43.6), (38.2, 43.6)),
+    ],
+    "INP": [
+        ("M2", (39.2, "XMPB1.G"), (39.2, 44.4)),
+        ("M2", (35.6, "XMPB2.G"), (35.6, 44.4)),
+        ("M3", (35.6, 44.4), (39.2, 44.4)),
+    ],
+    "VDD": [
+        ("M1", (28.02, "XMT.S"), (46.00, "XMT.S")),
+        ("M1", (29.0, "XMT.S"), (29.0, "NTOP")),
+        ("M1", (45.0, "XMT.S"), (45.0, "NTOP")),
+        ("M1", (29.60, "NBOT"), (29.60, "XMT.S")),
+        ("M1", (44.12, "NBOT"), (44.12, "XMT.S")),
+    ],
+    "VDDO": [
+        ("M1", (49.60, "XMU.S"), (60.34, "XMU.S")),
+        ("M1", (49.60, "XMU.S"), (49.60, "NTAPO"), (51.0, "NTAPO")),
+    ],
+    "OUT": [
+        ("M1", "XM2A.D", "XM2C.D"),
+        ("M2", (44.5, "XM2C.D"), (44.5, 11.0)),
+        ("M3", (44.5, 11.0), ("XCC.B", 11.0), "XCC.B"),
+        ("M2", (54.9, "XMU.D"), (54.9, 11.0)),
+    ],
+    "nz": [
+        ("M3", "XRZ.2", ("XCC.T", "XRZ.2"), "XCC.T"),
+    ],
+}
+
+BUFFER_LABELS = [
+    ("INP",  (37.4, 44.4)),
+    ("INN",  (36.4, 43.6)),
+    ("OUT",  (50.0, 11.0)),
+    ("GATE", (20.0, "XM2A.G")),
+    ("PUB",  "XMU.G",  "M1"),
+    ("VBP",  "XMT.G",  "M1"),
+    ("VDD",  "NTOP",   "M1"),
+    ("VDDO", "NTAPO",  "M1"),
+    ("VSS",  "TAPS",   "M1"),
+]
+
+BUFFER_WELLS = [
+    ("NWell", 27.2, 24.3, 46.8, 57.9),
+    ("NWell", 48.9, 45.3, 61.0, 55.3),
+    ("TGO",   22.5, 0.4,  61.6, 58.6),
+]
+
+
+# ==============================================================================
+# Output
+# ==============================================================================
+def write(name, *tables):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    cell = draw(layout, name, *tables)
+    os.makedirs(OUT_DIR, exist_ok=True)
+    layout.write(os.path.join(OUT_DIR, f"{name}.gds"))
+    return cell
+
+
+if __name__ == "__main__":
+    write("tachy_buffer", BUFFER_DEVICES, BUFFER_TAPS, BUFFER_NETS, BUFFER_LABELS, BUFFER_WELLS,
+          BUFFER_RESISTORS, BUFFER_CAPACITORS)
