@@ -383,6 +383,152 @@ BUFFER_WELLS = [
 
 
 # ==============================================================================
+# tachy_boost
+# ==============================================================================
+STARVED = mos_size("4u", "0.5u")
+BLEED   = mos_size("0.3u", "10u")
+
+# rows (active bottom)
+NA, NB, NC, PA = 4.0, 17.0, 21.0, 27.5
+
+BOOST_DEVICES = [
+    # name     pcell     drain   gate    source  size                              place           options
+    # detector copy between dummies, cascode, inverter and bleed switch NMOS
+    ("DAL",    "nmosHV", "VSS",  "VSS",  "VSS",  STAGE,                            (2.00,  NA)),
+    ("XMD",    "nmosHV", "nd",   "GATE", "VSS",  mos_size("16u", "2u", 2),         (5.68,  NA)),
+    ("DAR",    "nmosHV", "VSS",  "VSS",  "VSS",  STAGE,                            (11.74, NA), {"tie": "right"}),
+    ("XMDC",   "nmosHV", "DET",  "VBNC", "nd",   mos_size("2u", "0.45u"),          (17.00, 10.0), DOWN),
+    ("XMI1N",  "nmosHV", "DB",   "DET",  "VSS",  mos_size("1u", "0.45u"),          (20.00, NA)),
+    ("XMI2N",  "nmosHV", "SW",   "DB",   "VSS",  mos_size("0.5u", "0.45u"),        (22.20, NA)),
+    ("XMBLS",  "nmosHV", "nb6",  "SW",   "VSS",  mos_size("0.3u", "0.45u"),        (24.40, NA)),
+
+    # PUB bleed, a chain over two rows
+    ("XMBL1",  "nmosHV", "PUB",  "VBNC", "nb1",  BLEED,                            (2.00,  NB)),
+    ("XMBL2",  "nmosHV", "nb1",  "VBNC", "nb2",  BLEED,                            (13.68, NB)),
+    ("XMBL3",  "nmosHV", "nb2",  "VBNC", "nb3",  BLEED,                            (25.36, NB)),
+    ("XMBL4",  "nmosHV", "nb3",  "VBNC", "nb4",  BLEED,                            (25.36, NC)),
+    ("XMBL5",  "nmosHV", "nb4",  "VBNC", "nb5",  BLEED,                            (13.68, NC)),
+    ("XMBL6",  "nmosHV", "nb5",  "VBNC", "nb6",  BLEED,                            (2.00,  NC)),
+
+    # starved source in series between dummies, then cascode, inverters and bias switch
+    ("DSL",    "pmosHV", "VDD",  "VDD",  "VDD",  STARVED,                          (2.00,  PA)),
+    ("XMS1",   "pmosHV", "ns1",  "VBP",  "VDD",  STARVED,                          (4.18,  PA)),
+    ("XMS2",   "pmosHV", "ns2",  "VBP",  "ns1",  STARVED,                          (6.36,  PA)),
+    ("XMS3",   "pmosHV", "ns3",  "VBP",  "ns2",  STARVED,                          (8.54,  PA)),
+    ("XMS4",   "pmosHV", "ns4",  "VBP",  "ns3",  STARVED,                          (10.72, PA)),
+    ("DSR",    "pmosHV", "VDD",  "VDD",  "VDD",  STARVED,                          (12.90, PA), {"tie": "right"}),
+    ("XMSC",   "pmosHV", "DET",  "VBPC", "ns4",  mos_size("1u", "0.45u"),          (17.00, PA)),
+    ("XMI1P",  "pmosHV", "DB",   "DET",  "VDD",  mos_size("0.3u", "0.45u"),        (20.00, PA)),
+    ("XMI2P",  "pmosHV", "SW",   "DB",   "VDD",  mos_size("1u", "0.45u"),          (22.20, PA)),
+    ("XMSW",   "pmosHV", "PUB",  "SW",   "VBP",  mos_size("0.5u", "0.45u"),        (24.40, PA)),
+]
+
+BOOST_TAPS = [
+    # name     pcell     net     length  x      y
+    ("TAPS",   "ptap1",  "VSS",  29.0,   1.0,   1.0),
+    ("NB",     "ntap1",  "VDD",  24.0,   1.5,   24.7),
+]
+
+BOOST_CAPACITORS = [
+    # name     top     bottom  size                            x      y
+    ("XCC1",   "PUB",  "GATE", {"w": "9u", "l": "9u"},          31.0,  4.0),
+]
+
+BOOST_NETS = {
+    "VSS": [
+        ("M1", (1.6, "XMD.S"), (25.3, "XMD.S")),
+        ("M1", (3.0, "TAPS"), (3.0, "XMD.S")),
+        ("M1", (8.0, "TAPS"), (8.0, "XMD.S")),
+        ("M1", (13.0, "TAPS"), (13.0, "XMD.S")),
+        ("M1", (21.0, "TAPS"), (21.0, "XMD.S")),
+        ("M1", (25.0, "TAPS"), (25.0, "XMD.S")),
+    ],
+    "VDD": [
+        ("M1", (1.6, "NB"), (1.6, "XMS1.S")),
+        ("M1", (4.77, "NB"), (4.77, "XMS1.S")),
+        ("M1", (14.48, "NB"), (14.48, "XMS1.S")),
+        ("M1", (20.3, "NB"), (20.3, "XMI1P.S")),
+        ("M1", (22.5, "NB"), (22.5, "XMI2P.S")),
+    ],
+    "GATE": [
+        ("M3", (7.0, "XMD.G"), (7.0, 14.6), (32.7, 14.6), "XCC1.B"),
+    ],
+    "nd": [
+        ("M2", (10.3, "XMD.D"), (17.2, "XMD.D")),
+    ],
+    "DET": [
+        ("M2", (17.9, "XMDC.D"), (17.9, "XMSC.D")),
+        ("M2", (20.565, "XMI1N.G"), (20.565, "XMI1P.G")),
+        ("M3", (17.9, 15.6), (20.565, 15.6)),
+    ],
+    "DB": [
+        ("M1", (21.0, 5.9), (22.75, 5.9)),
+        ("M1", (21.0, "XMI1P.D"), (21.65, "XMI1P.D"), (21.65, "XMI2P.G"), (22.75, "XMI2P.G")),
+        ("M2", (21.65, 5.9), (21.65, "XMI1P.D")),
+    ],
+    "SW": [
+        ("M2", (23.0, "XMI2N.D"), (23.0, "XMI2P.D")),
+        ("M2", (24.965, "XMBLS.G"), (24.965, "XMSW.G")),
+        ("M3", (23.0, 17.0), (24.965, 17.0)),
+    ],
+    "VBNC": [
+        ("M1", "XMDC.G", (16.0, "XMDC.G")),
+        ("M2", (16.0, "XMDC.G"), (16.0, "XMBL1.G"), (16.0, "XMBL6.G")),
+        ("M1", "XMBL1.G", "XMBL3.G"),
+        ("M1", "XMBL6.G", "XMBL4.G"),
+    ],
+    "nb1": [("M1", "XMBL1.S", (13.18, "XMBL1.S"), (13.18, "XMBL2.D"), "XMBL2.D")],
+    "nb2": [("M1", "XMBL2.S", (24.86, "XMBL2.S"), (24.86, "XMBL3.D"), "XMBL3.D")],
+    "nb3": [("M1", "XMBL3.S", (36.6, "XMBL3.S"), (36.6, "XMBL4.D"), "XMBL4.D")],
+    "nb4": [("M1", "XMBL4.S", (24.86, "XMBL4.S"), (24.86, "XMBL5.D"), "XMBL5.D")],
+    "nb5": [("M1", "XMBL5.S", (13.18, "XMBL5.S"), (13.18, "XMBL6.D"), "XMBL6.D")],
+    "nb6": [
+        ("M1", "XMBLS.D", (26.3, "XMBLS.D")),
+        ("M2", (26.3, "XMBLS.D"), (26.3, 16.3)),
+        ("M3", (26.3, 16.3), (12.2, 16.3)),
+        ("M2", (12.2, 16.3), (12.2, "XMBL6.S")),
+    ],
+    "PUB": [
+        ("M2", (3.0, "XMBL1.D"), (3.0, 17.7)),
+        ("M3", (3.0, 17.7), (28.3, 17.7)),
+        ("M2", (28.3, 17.7), "XCC1.T"),
+        ("M1", "XMSW.D", (26.3, "XMSW.D")),
+        ("M2", (26.3, "XMSW.D"), (26.3, 17.7)),
+    ],
+    "ns1": [("M1", "XMS1.D", (5.86, "XMS1.D"), (5.86, "XMS2.S"), "XMS2.S")],
+    "ns2": [("M1", "XMS2.D", (8.04, "XMS2.D"), (8.04, "XMS3.S"), "XMS3.S")],
+    "ns3": [("M1", "XMS3.D", (10.22, "XMS3.D"), (10.22, "XMS4.S"), "XMS4.S")],
+    "ns4": [
+        ("M2", (11.5, "XMS4.D"), (11.5, 34.0)),
+        ("M3", (11.5, 34.0), (17.2, 34.0)),
+        ("M2", (17.2, 34.0), (17.2, "XMSC.S")),
+    ],
+    "VBP": [
+        ("M1", "XMS1.G", "XMS4.G"),
+        ("M2", (8.0, "XMS1.G"), (8.0, 35.2)),
+        ("M3", (8.0, 35.2), (27.0, 35.2)),
+        ("M2", (27.0, 35.2), (27.0, "XMSW.S")),
+        ("M1", "XMSW.S", (27.0, "XMSW.S")),
+    ],
+}
+
+BOOST_LABELS = [
+    ("GATE", (20.0, 14.6)),
+    ("PUB",  (20.0, 17.7)),
+    ("VBP",  (20.0, 35.2)),
+    ("VBPC", "XMSC.G",  "M1"),
+    ("VBNC", "XMDC.G",  "M1"),
+    ("VDD",  "NB",      "M1"),
+    ("VSS",  "TAPS",    "M1"),
+]
+
+BOOST_WELLS = [
+    ("NWell", 0.6, 24.0, 27.2, 34.0),
+    ("TGO",   0.5, 0.4,  37.5, 34.6),
+]
+
+
+# ==============================================================================
 # Output
 # ==============================================================================
 def write(name, *tables):
@@ -398,3 +544,5 @@ def write(name, *tables):
 if __name__ == "__main__":
     write("tachy_buffer", BUFFER_DEVICES, BUFFER_TAPS, BUFFER_NETS, BUFFER_LABELS, BUFFER_WELLS,
           BUFFER_RESISTORS, BUFFER_CAPACITORS)
+    write("tachy_boost", BOOST_DEVICES, BOOST_TAPS, BOOST_NETS, BOOST_LABELS, BOOST_WELLS,
+          (), BOOST_CAPACITORS)

@@ -35,8 +35,4 @@ XMBL5 nb4   VBNC  nb5   VSS  sg13_hv_nmos w=0.3u l=10u   ng=1  $ same unit
 XMBL6 nb5   VBNC  nb6   VSS  sg13_hv_nmos w=0.3u l=10u   ng=1  $ same unit
 XMBLS nb6   SW    VSS   VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1  $ minimum, off at idle so no idle current
 
-* estimated wire loads, 0.08 fF/um of metal 1 and 2
-CWDET DET   VSS   2f                                        $ 25 um, kept short for the switch delay
-CWDB  DB    VSS   2f
-CWSW  SW    VSS   3f
 .ends tachy_boost
