@@ -5,7 +5,9 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all codes sequence test unit signoff clean
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+.PHONY: all codes sequence layout test unit signoff clean
 
 all: codes
 
@@ -13,13 +15,18 @@ all: codes
 codes:
 	$(PYTHON) bench/codes.py
 
+# GDS of the drawn buffer and boost, and their picture
+layout:
+	$(LAYOUT_PYTHON) layout/draw.py build/gds
+	$(LAYOUT_PYTHON) layout/picture.py build/gds doc/layout.png
+
 # whole channel through the code sequence at typical, with its plot
 sequence: codes
 	signoff sim signoff/channel.toml sequence --corner tt
 	$(PYTHON) doc/plot_sequence.py build/signoff/channel.sim.sequence doc/sequence_tt.png
 
 # every configuration in signoff/, whole, and the tests of the measurement code
-test: codes unit signoff
+test: codes layout unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
