@@ -54,9 +54,9 @@ class Drawing:
     def shape(self, layer, b):
         self.cell.shapes(self.layout.layer(*LAYER[layer])).insert(b)
 
-    def pcell(self, name, params, x, y, rotation=0):
+    def pcell(self, name, params, x, y):
         variant = self.layout.create_cell(name, "SG13_dev", params)
-        trans = db.Trans(rotation, False, um(x), um(y))
+        trans = db.Trans(um(x), um(y))
         self.cell.insert(db.CellInstArray(variant.cell_index(), trans))
         return variant, trans
 
@@ -107,7 +107,7 @@ class Drawing:
         self.shape("GatPoly", box(first, y1, last, y2))
         self.pin(f"{name}.G", gate, "M1", box(first, y1, last, y2))
 
-        # dummy: source, drain and gate bars joined beside the device
+        # dummy tie bar
         if drain == gate == source:
             bars = [self.pins[f"{name}.{role}"][2] for role in "SDG"]
             low, high = min(b.bottom for b in bars) / 1000, max(b.top for b in bars) / 1000
@@ -154,6 +154,7 @@ class Drawing:
         return x, y
 
     def nets(self, table, width=WIRE):
+        """A via stack is drawn wherever a wire's corner lies on another metal of its own net."""
         for net, wires in table.items():
             shapes = [(layer, b) for owner, layer, b in self.pins.values() if owner == net]
             corners = []
@@ -223,7 +224,7 @@ LOAD   = mos_size("5u", "4u")
 STAGE  = mos_size("8u", "2u")
 PULLUP = mos_size("4u", "0.5u")
 
-# rows (active bottom) and columns
+# rows (active bottom)
 N2, N1, P2, P1, PT, PU = 4.0, 16.7, 27.5, 36.5, 45.5, 47.0
 DOWN = {"drain_side": "bottom"}
 

@@ -69,6 +69,14 @@ measurement code:
 
     make test
 
+The drawn tachy_buffer and tachy_boost are written from layout/draw.py to build/gds, with their
+picture in doc/layout.png. signoff/buffer.toml and signoff/boost.toml judge each drawn block on its
+own (DRC, LVS and one row each), and the channel's benches simulate their extracted netlists:
+
+    make layout
+
+![Drawn buffer and boost](doc/layout.png)
+
 The project needs `signoff`, the sign-off command of this machine, with ngspice 45 and the IHP
 SG13G2 kit in $PDK_ROOT. Only a SIGNOFF PASS verdict is signed off; SIGNOFF OPEN means that every
 failure stands in signoff/pending.
