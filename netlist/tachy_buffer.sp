@@ -22,6 +22,12 @@ XMLB  GATE  nd    nsb   VSS  sg13_hv_nmos w=10u  l=4u    ng=2
 XRLA  nsa   VSS   VSS   rppd w=1u   l=63u  b=5              $ 100 kOhm, gm,load/gm1 near 0.5
 XRLB  nsb   VSS   VSS   rppd w=1u   l=63u  b=5
 
+* degeneration bypass while slewing
+* The resistors would drop 0.3 V at the slewing tail of 3 uA, so the mirror could not
+* sink it from a low GATE. Both sides are shorted together to keep the ratio.
+XMBA  nsa   BOOST VSS   VSS  sg13_hv_nmos w=2u   l=0.45u ng=1  $ 2 kOhm on, 6 mV at 3 uA
+XMBB  nsb   BOOST VSS   VSS  sg13_hv_nmos w=2u   l=0.45u ng=1
+
 * second stage, three equal parts so the detector copies one
 XM2A  OUT   GATE  VSS   VSS  sg13_hv_nmos w=16u  l=2u    ng=2  $ L = 2 um keeps DIBL near 5 mV/V
 XM2B  OUT   GATE  VSS   VSS  sg13_hv_nmos w=16u  l=2u    ng=2
