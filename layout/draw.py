@@ -225,45 +225,51 @@ STAGE  = mos_size("8u", "2u")
 PULLUP = mos_size("4u", "0.5u")
 
 # rows (active bottom)
-N2, N1, P2, P1, PT, PU = 4.0, 16.7, 27.5, 36.5, 45.5, 47.0
+N2, N1, P2, P1, PT, PU, PX = 4.0, 16.7, 27.5, 36.5, 45.5, 47.0, 58.7
 DOWN = {"drain_side": "bottom"}
 
 BUFFER_DEVICES = [
-    # name     pcell     drain    gate    source   size                              place           options
+    # name     pcell     drain    gate      source   size                              place           options
     # second stage, three parts between dummies
-    ("DN2L",   "nmosHV", "VSS",   "VSS",  "VSS",   STAGE,                            (24.00, N2)),
-    ("XM2A",   "nmosHV", "OUT",   "GATE", "VSS",   mos_size("16u", "2u", 2),         (27.68, N2)),
-    ("XM2B",   "nmosHV", "OUT",   "GATE", "VSS",   mos_size("16u", "2u", 2),         (33.74, N2)),
-    ("XM2C",   "nmosHV", "OUT",   "GATE", "VSS",   mos_size("16u", "2u", 2),         (39.80, N2)),
-    ("DN2R",   "nmosHV", "VSS",   "VSS",  "VSS",   STAGE,                            (45.86, N2), {"tie": "right"}),
+    ("DN2L",   "nmosHV", "VSS",   "VSS",    "VSS",   STAGE,                            (24.00, N2)),
+    ("XM2A",   "nmosHV", "OUT",   "GATE",   "VSS",   mos_size("16u", "2u", 2),         (27.68, N2)),
+    ("XM2B",   "nmosHV", "OUT",   "GATE",   "VSS",   mos_size("16u", "2u", 2),         (33.74, N2)),
+    ("XM2C",   "nmosHV", "OUT",   "GATE",   "VSS",   mos_size("16u", "2u", 2),         (39.80, N2)),
+    ("DN2R",   "nmosHV", "VSS",   "VSS",    "VSS",   STAGE,                            (45.86, N2), {"tie": "right"}),
 
     # load mirror, halves in ABBA
-    ("DN1L",   "nmosHV", "VSS",   "VSS",  "VSS",   LOAD,                             (24.00, N1)),
-    ("XMLA1",  "nmosHV", "nd",    "nd",   "nsa",   LOAD,                             (29.68, N1)),
-    ("XMLB1",  "nmosHV", "GATE",  "nd",   "nsb",   LOAD,                             (35.36, N1)),
-    ("XMLB2",  "nmosHV", "GATE",  "nd",   "nsb",   LOAD,                             (41.04, N1), {"swap": True}),
-    ("XMLA2",  "nmosHV", "nd",    "nd",   "nsa",   LOAD,                             (46.72, N1), {"swap": True}),
-    ("DN1R",   "nmosHV", "VSS",   "VSS",  "VSS",   LOAD,                             (52.40, N1), {"tie": "right"}),
+    ("DN1L",   "nmosHV", "VSS",   "VSS",    "VSS",   LOAD,                             (24.00, N1)),
+    ("XMLA1",  "nmosHV", "nd",    "nd",     "nsa",   LOAD,                             (29.68, N1)),
+    ("XMLB1",  "nmosHV", "GATE",  "nd",     "nsb",   LOAD,                             (35.36, N1)),
+    ("XMLB2",  "nmosHV", "GATE",  "nd",     "nsb",   LOAD,                             (41.04, N1), {"swap": True}),
+    ("XMLA2",  "nmosHV", "nd",    "nd",     "nsa",   LOAD,                             (46.72, N1), {"swap": True}),
+    ("DN1R",   "nmosHV", "VSS",   "VSS",    "VSS",   LOAD,                             (52.40, N1), {"tie": "right"}),
 
     # input pair, common centroid over two rows
-    ("DP2L",   "pmosHV", "VDD",   "VDD",  "VDD",   PAIR,                             (30.00, P2), DOWN),
-    ("XMPB2",  "pmosHV", "GATE",  "INP",  "ntail", PAIR,                             (33.68, P2), DOWN),
-    ("XMPA2",  "pmosHV", "nd",    "INN",  "ntail", PAIR,                             (37.36, P2), DOWN),
-    ("DP2R",   "pmosHV", "VDD",   "VDD",  "VDD",   PAIR,                             (41.04, P2), dict(DOWN, tie="right")),
-    ("DP1L",   "pmosHV", "VDD",   "VDD",  "VDD",   PAIR,                             (30.00, P1), DOWN),
-    ("XMPA1",  "pmosHV", "nd",    "INN",  "ntail", PAIR,                             (33.68, P1), DOWN),
-    ("XMPB1",  "pmosHV", "GATE",  "INP",  "ntail", PAIR,                             (37.36, P1), DOWN),
-    ("DP1R",   "pmosHV", "VDD",   "VDD",  "VDD",   PAIR,                             (41.04, P1), dict(DOWN, tie="right")),
+    ("DP2L",   "pmosHV", "VDD",   "VDD",    "VDD",   PAIR,                             (30.00, P2), DOWN),
+    ("XMPB2",  "pmosHV", "GATE",  "INP",    "ntail", PAIR,                             (33.68, P2), DOWN),
+    ("XMPA2",  "pmosHV", "nd",    "INN",    "ntail", PAIR,                             (37.36, P2), DOWN),
+    ("DP2R",   "pmosHV", "VDD",   "VDD",    "VDD",   PAIR,                             (41.04, P2), dict(DOWN, tie="right")),
+    ("DP1L",   "pmosHV", "VDD",   "VDD",    "VDD",   PAIR,                             (30.00, P1), DOWN),
+    ("XMPA1",  "pmosHV", "nd",    "INN",    "ntail", PAIR,                             (33.68, P1), DOWN),
+    ("XMPB1",  "pmosHV", "GATE",  "INP",    "ntail", PAIR,                             (37.36, P1), DOWN),
+    ("DP1R",   "pmosHV", "VDD",   "VDD",    "VDD",   PAIR,                             (41.04, P1), dict(DOWN, tie="right")),
 
     # tail
-    ("DTL",    "pmosHV", "VDD",   "VDD",  "VDD",   TAIL,                             (28.42, PT), DOWN),
-    ("XMT",    "pmosHV", "ntail", "VBP",  "VDD",   mos_size("32u", "2u", 4),         (32.10, PT), DOWN),
-    ("DTR",    "pmosHV", "VDD",   "VDD",  "VDD",   TAIL,                             (42.92, PT), dict(DOWN, tie="right")),
+    ("DTL",    "pmosHV", "VDD",   "VDD",    "VDD",   TAIL,                             (28.42, PT), DOWN),
+    ("XMT",    "pmosHV", "ntail", "VBP",    "VDD",   mos_size("32u", "2u", 4),         (32.10, PT), DOWN),
+    ("DTR",    "pmosHV", "VDD",   "VDD",    "VDD",   TAIL,                             (42.92, PT), dict(DOWN, tie="right")),
 
     # pull-up, own well on VDDO
-    ("DUL",    "pmosHV", "VDDO",  "VDDO", "VDDO",  PULLUP,                           (50.00, PU), DOWN),
-    ("XMU",    "pmosHV", "OUT",   "PUB",  "VDDO",  mos_size("24u", "0.5u", 6),       (52.18, PU), DOWN),
-    ("DUR",    "pmosHV", "VDDO",  "VDDO", "VDDO",  PULLUP,                           (58.76, PU), dict(DOWN, tie="right")),
+    ("DUL",    "pmosHV", "VDDO",  "VDDO",   "VDDO",  PULLUP,                           (50.00, PU), DOWN),
+    ("XMU",    "pmosHV", "OUT",   "PUB",    "VDDO",  mos_size("24u", "0.5u", 6),       (52.18, PU), DOWN),
+    ("DUR",    "pmosHV", "VDDO",  "VDDO",   "VDDO",  PULLUP,                           (58.76, PU), dict(DOWN, tie="right")),
+
+    # slew tail above the tap of the tail row, reference units between dummies
+    ("DXL",    "pmosHV", "VDD",   "VDD",    "VDD",   PULLUP,                           (33.29, PX)),
+    ("XMTX",   "pmosHV", "ntx",   "VBP",    "VDD",   mos_size("8u", "0.5u", 2),        (35.47, PX)),
+    ("DXR",    "pmosHV", "VDD",   "VDD",    "VDD",   PULLUP,                           (38.53, PX), {"tie": "right"}),
+    ("XMTE",   "pmosHV", "ntail", "BOOSTN", "ntx",   mos_size("4u", "0.45u"),          (41.43, PX), DOWN),
 ]
 
 BUFFER_TAPS = [
@@ -298,6 +304,9 @@ BUFFER_NETS = {
         ("M1", (57.48, 16.5), (57.48, "TAPS")),
         ("M2", "XRLA.1", ("XRLA.1", 1.5), (25.0, 1.5)),
         ("M2", "XRLB.1", ("XRLB.1", 1.5)),
+        ("M1", ("DXL.S", "NTOP"), "DXL.S"),
+        ("M1", ("XMTX.S", "NTOP"), "XMTX.S"),
+        ("M1", ("DXR.S", "NTOP"), "DXR.S"),
     ],
     "nsa": [
         ("M2", "XRLA.2", ("XRLA.2", 14.3)),
@@ -331,6 +340,16 @@ BUFFER_NETS = {
         ("M1", "XMPB2.S", "XMPA2.S"),
         ("M1", "XMPA1.S", "XMPB1.S"),
         ("M2", (36.86, "XMT.D"), (36.86, "XMPA1.S"), (36.86, "XMPB2.S")),
+        ("M2", (41.7, "XMTE.D"), (41.7, "XMT.D")),
+    ],
+    "ntx": [
+        ("M2", (37.3, "XMTX.D"), "XMTE.S"),
+    ],
+    "VBP": [
+        ("M2", (36.1, "XMTX.G"), (36.1, "XMT.G")),
+    ],
+    "BOOST": [
+        ("M1", (2.0, 1.5), (5.0, 1.5)),
     ],
     "INN": [
         ("M2", (34.6, "XMPA1.G"), (34.6, 43.6)),
@@ -365,21 +384,23 @@ BUFFER_NETS = {
 }
 
 BUFFER_LABELS = [
-    ("INP",  (37.4, 44.4)),
-    ("INN",  (36.4, 43.6)),
-    ("OUT",  (50.0, 11.0)),
-    ("GATE", (20.0, "XM2A.G")),
-    ("PUB",  "XMU.G",  "M1"),
-    ("VBP",  "XMT.G",  "M1"),
-    ("VDD",  "NTOP",   "M1"),
-    ("VDDO", "NTAPO",  "M1"),
-    ("VSS",  "TAPS",   "M1"),
+    ("INP",    (37.4, 44.4)),
+    ("INN",    (36.4, 43.6)),
+    ("OUT",    (50.0, 11.0)),
+    ("GATE",   (20.0, "XM2A.G")),
+    ("PUB",    "XMU.G",  "M1"),
+    ("VBP",    "XMT.G",  "M1"),
+    ("BOOSTN", "XMTE.G", "M1"),
+    ("BOOST",  (3.5, 1.5), "M1"),
+    ("VDD",    "NTOP",   "M1"),
+    ("VDDO",   "NTAPO",  "M1"),
+    ("VSS",    "TAPS",   "M1"),
 ]
 
 BUFFER_WELLS = [
-    ("NWell", 27.2, 24.3, 46.8, 57.9),
+    ("NWell", 27.2, 24.3, 46.8, 65.2),
     ("NWell", 48.9, 45.3, 61.0, 55.3),
-    ("TGO",   22.5, 0.4,  61.6, 58.6),
+    ("TGO",   22.5, 0.4,  61.6, 65.9),
 ]
 
 
