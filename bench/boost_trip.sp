@@ -31,12 +31,17 @@ XM2   out   gate  0     0    sg13_hv_nmos w=48u l=2u ng=6
 XMU   out   pub   vdd   vdd  sg13_hv_pmos w=24u l=0.5u ng=6
 VOUT  out   0     0.9
 
-XDUT  gate pub vbp vbpc vbnc vdd 0 tachy_boost
+* gates that DB and SW drive in the channel, the slew-tail enable and the two bypass switches
+XLTE  vdd   db    vdd   vdd  sg13_hv_pmos w=4u l=0.45u ng=1
+XLBA  0     sw    0     0    sg13_hv_nmos w=2u l=0.45u ng=1
+XLBB  0     sw    0     0    sg13_hv_nmos w=2u l=0.45u ng=1
+
+XDUT  gate pub vbp vbpc vbnc db sw vdd 0 tachy_boost
 
 .control
-save gate nidle vdd v(xdut.sw)
+save gate nidle vdd sw
 tran 20n 250u
-let switch_gate = v(xdut.sw) / v(vdd)
+let switch_gate = v(sw) / v(vdd)
 meas tran open when switch_gate=0.5 rise=1 from=20u
 meas tran level find v(nidle) at=$&open
 meas tran drop find v(gate) at=$&open
