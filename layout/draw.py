@@ -270,11 +270,16 @@ BUFFER_DEVICES = [
     ("XMTX",   "pmosHV", "ntx",   "VBP",    "VDD",   mos_size("8u", "0.5u", 2),        (35.47, PX)),
     ("DXR",    "pmosHV", "VDD",   "VDD",    "VDD",   PULLUP,                           (38.53, PX), {"tie": "right"}),
     ("XMTE",   "pmosHV", "ntail", "BOOSTN", "ntx",   mos_size("4u", "0.45u"),          (41.43, PX), DOWN),
+
+    # degeneration bypass, one switch under each resistor
+    ("XMBA",   "nmosHV", "nsa",   "BOOST",  "VSS",   mos_size("2u", "0.45u"),          (3.00,  N2), {"gate_side": "bottom"}),
+    ("XMBB",   "nmosHV", "nsb",   "BOOST",  "VSS",   mos_size("2u", "0.45u"),          (11.50, N2), {"gate_side": "bottom"}),
 ]
 
 BUFFER_TAPS = [
     # name     pcell     net      length  x      y
     ("TAPS",   "ptap1",  "VSS",   35.5,   23.0,  1.0),
+    ("TAPL",   "ptap1",  "VSS",   14.6,   0.4,   1.0),
     ("NBOT",   "ntap1",  "VDD",   17.0,   28.5,  25.0),
     ("NTOP",   "ntap1",  "VDD",   17.0,   28.5,  56.2),
     ("NTAPO",  "ntap1",  "VDDO",  9.0,    50.5,  53.6),
@@ -282,8 +287,8 @@ BUFFER_TAPS = [
 
 BUFFER_RESISTORS = [
     # name     first    second  size                                    x      y
-    ("XRLA",   "VSS",   "nsa",  {"w": "1u",   "l": "63u", "b": 5},      0.0,   3.0),
-    ("XRLB",   "VSS",   "nsb",  {"w": "1u",   "l": "63u", "b": 5},      8.5,   3.0),
+    ("XRLA",   "VSS",   "nsa",  {"w": "1u",   "l": "63u", "b": 5},      0.0,   8.6),
+    ("XRLB",   "VSS",   "nsb",  {"w": "1u",   "l": "63u", "b": 5},      8.5,   8.6),
     ("XRZ",    "GATE",  "nz",   {"w": "0.5u", "l": "57u", "b": 0},      17.0,  3.0),
 ]
 
@@ -302,13 +307,16 @@ BUFFER_NETS = {
         ("M1", (47.0, "TAPS"), (47.0, "XM2A.S")),
         ("M1", (23.60, 13.0), (23.60, 16.5)),
         ("M1", (57.48, 16.5), (57.48, "TAPS")),
-        ("M2", "XRLA.1", ("XRLA.1", 1.5), (25.0, 1.5)),
-        ("M2", "XRLB.1", ("XRLB.1", 1.5)),
+        ("M1", "XMBA.S", (0.5, "XMBA.S"), (0.5, "XRLA.1")),
+        ("M1", "XMBB.S", (9.0, "XMBB.S"), (9.0, "XRLB.1")),
+        ("M2", (0.5, "XMBA.S"), (0.5, 1.5), (25.0, 1.5)),
+        ("M2", (9.0, "XMBB.S"), (9.0, 1.5)),
         ("M1", ("DXL.S", "NTOP"), "DXL.S"),
         ("M1", ("XMTX.S", "NTOP"), "XMTX.S"),
         ("M1", ("DXR.S", "NTOP"), "DXR.S"),
     ],
     "nsa": [
+        ("M1", "XMBA.D", (6.4, "XMBA.D"), "XRLA.2"),
         ("M2", "XRLA.2", ("XRLA.2", 14.3)),
         ("M3", ("XRLA.2", 14.3), (50.0, 14.3)),
         ("M2", (31.0, "XMLA1.S"), (31.0, 14.3)),
@@ -316,6 +324,7 @@ BUFFER_NETS = {
     ],
     "nsb": [
         ("M1", "XMLB1.S", "XMLB2.S"),
+        ("M1", "XMBB.D", (14.9, "XMBB.D"), "XRLB.2"),
         ("M2", "XRLB.2", ("XRLB.2", 15.1)),
         ("M3", ("XRLB.2", 15.1), (37.0, 15.1)),
         ("M2", (37.0, 15.1), (37.0, "XMLB1.S")),
@@ -349,7 +358,7 @@ BUFFER_NETS = {
         ("M2", (36.1, "XMTX.G"), (36.1, "XMT.G")),
     ],
     "BOOST": [
-        ("M1", (2.0, 1.5), (5.0, 1.5)),
+        ("M1", "XMBA.G", "XMBB.G"),
     ],
     "INN": [
         ("M2", (34.6, "XMPA1.G"), (34.6, 43.6)),
@@ -391,7 +400,7 @@ BUFFER_LABELS = [
     ("PUB",    "XMU.G",  "M1"),
     ("VBP",    "XMT.G",  "M1"),
     ("BOOSTN", "XMTE.G", "M1"),
-    ("BOOST",  (3.5, 1.5), "M1"),
+    ("BOOST",  (7.7, "XMBA.G"), "M1"),
     ("VDD",    "NTOP",   "M1"),
     ("VDDO",   "NTAPO",  "M1"),
     ("VSS",    "TAPS",   "M1"),
@@ -401,6 +410,7 @@ BUFFER_WELLS = [
     ("NWell", 27.2, 24.3, 46.8, 65.2),
     ("NWell", 48.9, 45.3, 61.0, 55.3),
     ("TGO",   22.5, 0.4,  61.6, 65.9),
+    ("TGO",   0.0,  0.4,  15.6, 7.4),
 ]
 
 
