@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all codes sequence layout test unit signoff clean
+.PHONY: all codes sequence layout boost-off test unit signoff clean
 
 all: codes
 
@@ -19,6 +19,20 @@ codes:
 layout:
 	$(LAYOUT_PYTHON) layout/draw.py build/gds
 	$(LAYOUT_PYTHON) layout/picture.py build/gds doc/layout.png
+
+# rise with and without the boost at every corner, schematic, into doc/boost.csv
+# The copy holds the detector off through bench/boost_off.patch.
+CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
+boost-off: codes
+	rm -rf build/boost-off
+	mkdir -p build/boost-off/copy
+	git ls-files -z | xargs -0 cp --parents -t build/boost-off/copy
+	patch -s -p1 -d build/boost-off/copy < bench/boost_off.patch
+	signoff sim signoff/channel.toml step --schematic --samples 0 --corner $(CORNERS) \
+	  --out build/boost-off/on
+	cd build/boost-off/copy && signoff sim signoff/channel.toml step --schematic --samples 0 \
+	  --corner $(CORNERS) --out ../off
+	$(PYTHON) bench/boost_off.py build/boost-off/on build/boost-off/off doc/boost.csv
 
 # whole channel through the code sequence at typical, with its plot
 sequence: codes
