@@ -1,0 +1,291 @@
+# ==============================================================================
+# crossings.py  shortest block benches at the corner crossings
+# ==============================================================================
+import argparse
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "bench/crossings.toml"
+DOC = "doc/crossings.rst"
+COMMAND = "make crossings"
+
+# ------------------------------------------------------------------------------
+# Benches and crossings
+# ------------------------------------------------------------------------------
+# bench, blocks it covers, why it is the shortest for them
+BENCHES = [
+    ("select", "level shifters, tree, string",
+     "drives every code through all three in one 66 us transient without line settling"),
+    ("loop",   "buffer",
+     "AC analysis at three output levels, with no transient"),
+    ("hold",   "boost",
+     "the only false-boost bench, one 140 us transient"),
+    ("idle",   "bias",
+     "one 40 us transient at a fixed code"),
+]
+
+# name, corner, VDD moved to (None keeps the corner's)
+CROSSINGS = [
+    ("ss_cold",             "ss_cold",             None),
+    ("ss_cold_3v6",         "ss_cold",             "3.6"),
+    ("ff_hot_3v0",          "ff_hot",              "3.0"),
+    ("fs_hot_3v0",          "fs_hot",              "3.0"),
+    ("sf_cold_3v6",         "sf_cold",             "3.6"),
+    ("ff_hot_passive_wcs",  "ff_hot_passive_wcs",  None),
+    ("ss_cold_passive_bcs", "ss_cold_passive_bcs", None),
+]
+
+# simulator errors, the most telling first
+ERRORS = [re.compile(pattern) for pattern in (
+    r"Timestep too small[^\n]*", r"singular matrix[^\n]*", r"Too many iterations[^\n]*",
+    r"simulation\(s\) aborted", r"Error: [^\n]*")]
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S*)\s*$")
+
+
+# ------------------------------------------------------------------------------
+# Configuration
+# ------------------------------------------------------------------------------
+def load_config(path, root=ROOT):
+    """Corners and spec rows of a configuration and all that it includes."""
+    text = (root / path).read_text()
+    data = tomllib.loads(text)
+    corners = []
+    rows = []
+    includes = data.get("include", [])
+    if isinstance(includes, str):
+        includes = [includes]
+    for include in includes:
+        inner_corners, inner_rows = load_config(include, root)
+        corners += inner_corners
+        rows += inner_rows
+    corners += data.get("corner", [])
+    rows += [dict(row, source=str(path)) for row in data.get("spec", [])]
+    return corners, rows
+
+
+def rows_for(rows, bench):
+    """Plain rows of a bench: no mismatch samples and no conditions of their own."""
+    return [row for row in rows
+            if row["figure"].split(".")[0] == bench
+            and "samples" not in row and "at" not in row]
+
+
+# ------------------------------------------------------------------------------
+# Run logs
+# ------------------------------------------------------------------------------
+def read_log(text):
+    """Figures printed as "name = number", and the first simulator error."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures.setdefault(match[1], []).append(match[2])
+    for pattern in ERRORS:
+        error = pattern.search(text)
+        if error:
+            return figures, error[0].strip()
+    return figures, None
+
+
+def number(text):
+    """A printed value as a float, or None when it is empty or garbled."""
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return None if math.isnan(value) else value
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']} to {row['max']}{unit}"
+    if "max" in row:
+        return f"at most {row['max']}{unit}"
+    return f"at least {row['min']}{unit}"
+
+
+def misses(value, row):
+    return ("max" in row and value > row["max"]) or ("min" in row and value < row["min"])
+
+
+def judge(printed, row, error):
+    """Value text and result of one row from the values printed under its figure."""
+    if not printed:
+        return "none", f"no value: {error}" if error else "no value: not printed"
+    values = [number(text) for text in printed]
+    if any(value is None for value in values):
+        reason = error or f"unreadable value {' '.join(printed)!r}"
+        return " ".join(printed) or "none", f"no value: {reason}"
+    worst = max(values, key=lambda value: distance(value, row))
+    result = "misses" if misses(worst, row) else "meets"
+    if row.get("stretch"):
+        result += " (stretch)"
+    return f"{worst:.4g}", result
+
+
+def passed(record):
+    """A met row, or a missed stretch row, which gates nothing."""
+    return record["result"] in ("meets", "meets (stretch)", "misses (stretch)")
+
+
+def distance(value, row):
+    """How far a value lies beyond the row's bounds; negative inside."""
+    beyond = [value - row["max"]] if "max" in row else []
+    beyond += [row["min"] - value] if "min" in row else []
+    return max(beyond)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+def run_folder(runs, crossing, bench):
+    name, corner, vdd = crossing
+    leaf = corner if vdd is None else f"{corner}_vdd_{vdd}"
+    return Path(runs) / name / "spec" / bench / leaf
+
+
+def simulate(runs, crossing, cores):
+    name, corner, vdd = crossing
+    out = Path(runs) / name
+    command = ["signoff", "sim", CONFIG, *[bench for bench, _, _ in BENCHES],
+               "--corner", corner, "--samples", "0", "-j", str(cores), "--out", str(out)]
+    if vdd is not None:
+        command += ["--at", f"vdd={vdd}"]
+    print(" ".join(command), flush=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "sim.log").write_text(done.stdout + done.stderr)
+    print(done.stdout, end="", flush=True)
+    return done.returncode
+
+
+def results(runs, crossing, rows):
+    """One record a row of each bench, from that bench's run log."""
+    records = []
+    for bench, _, _ in BENCHES:
+        log = run_folder(runs, crossing, bench) / "run.log"
+        if log.is_file():
+            figures, error = read_log(log.read_text(errors="replace"))
+        else:
+            figures, error = {}, f"no run log {log.name} in {log.parent}"
+        for row in rows_for(rows, bench):
+            figure = row["figure"].split(".", 1)[1]
+            value, result = judge(figures.get(figure, []), row, error)
+            records.append({"crossing": crossing[0], "bench": bench, "row": row["name"],
+                            "value": value, "limit": limit_text(row), "result": result})
+    return records
+
+
+# ------------------------------------------------------------------------------
+# Document
+# ------------------------------------------------------------------------------
+def table(header, lines):
+    """An RST grid table."""
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
+    rule = "+" + "+".join("-" * (width + 2) for width in widths) + "+"
+
+    def row(cells, fill=" "):
+        return "|" + "|".join(f" {str(cell):{fill}<{width}} " for cell, width in zip(cells, widths)) + "|"
+
+    text = [rule, row(header), rule.replace("-", "=")]
+    for line in lines:
+        text += [row(line), rule]
+    return "\n".join(text)
+
+
+def title(text, mark="="):
+    return f"{text}\n{mark * len(text)}"
+
+
+def document(corners, rows, records):
+    by_name = {corner["name"]: corner for corner in corners}
+    conditions = []
+    for name, corner, vdd in CROSSINGS:
+        spec = by_name[corner]
+        conditions.append([name, spec["process"], vdd or spec["vdd"],
+                           spec.get("params", {}).get("vddl", ""), spec["temp"],
+                           spec.get("res", ""), spec.get("cap", "")])
+    fewer = sorted({row["name"] for row in rows if "corners" in row
+                    and any(row["name"] == record["row"] for record in records)})
+    failed = [record for record in records if not passed(record)]
+    heading = "tachy-column crossings"
+
+    text = [
+        f".. Generated by ``{COMMAND}`` (bench/crossings.py). Do not edit by hand.",
+        "",
+        "=" * len(heading),
+        heading,
+        "=" * len(heading),
+        "",
+        f"This record is generated by ``{COMMAND}``, which runs each block's shortest bench once at the",
+        "crossings of the specification's ranges of process, supply and temperature, and the passives",
+        "against the transistors. The runs use the schematic without mismatch, outside CI. Every figure",
+        "is compared with the limit of its row in signoff/channel.limits.toml or signoff/channel.toml.",
+        "",
+        title("1 Conditions"),
+        "",
+        "The crossings are listed in the following table. Where VDD is moved, VDDL keeps the corner's",
+        "value. The ff and ss crossings of the passives take the supply and temperature of ff_hot and",
+        "ss_cold.",
+        "",
+        table(["Crossing", "MOS", "VDD (V)", "VDDL (V)", "Temperature (C)", "Resistors", "Capacitors"],
+              conditions),
+        "",
+        title("2 Benches"),
+        "",
+        "Each block is covered by the bench in the following table.",
+        "",
+        table(["Bench", "Blocks", "Reason"], [list(bench) for bench in BENCHES]),
+        "",
+        title("3 Results"),
+        "",
+        "The following table gives every row of these benches at every crossing.",
+        "",
+        table(["Crossing", "Bench", "Row", "Value", "Limit", "Result"],
+              [[record[key] for key in ("crossing", "bench", "row", "value", "limit", "result")]
+               for record in records]),
+        "",
+    ]
+    if fewer:
+        text += [f"Sign-off judges {', '.join(fewer)} at fewer corners, so those figures are given here "
+                 "for information.", ""]
+    if failed:
+        text += [f"{len(failed)} of {len(records)} results did not meet their row or gave no value.", ""]
+    else:
+        text += [f"All {len(records)} results meet their rows.", ""]
+    return "\n".join(text)
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="shortest block benches at the corner crossings")
+    parser.add_argument("--runs", default="build/crossings", help="folder of the run folders")
+    parser.add_argument("--doc", default=DOC)
+    parser.add_argument("-j", dest="cores", type=int, default=2)
+    parser.add_argument("--no-sim", action="store_true", help="write the document from earlier runs")
+    options = parser.parse_args(argv)
+
+    corners, rows = load_config(CONFIG)
+    records = []
+    for crossing in CROSSINGS:
+        if not options.no_sim:
+            simulate(options.runs, crossing, options.cores)
+        records += results(options.runs, crossing, rows)
+
+    (ROOT / options.doc).write_text(document(corners, rows, records))
+    failed = [record for record in records if not passed(record)]
+    print(f"crossings.py: {len(records) - len(failed)} of {len(records)} results meet their rows; "
+          f"wrote {options.doc}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
