@@ -60,7 +60,7 @@ of the line and OUT through the code sequence at tt (sequence bench, schematic) 
 ## 3 Use
 
 The main job runs the whole channel through the code sequence at typical and plots the far end of
-the line to doc/sequence_tt.png (the plot needs matplotlib):
+the line to doc/sequence_tt.png:
 
     make sequence
 
@@ -68,6 +68,12 @@ The tests run `signoff run` on every configuration in signoff/ and the tests of 
 measurement code:
 
     make test
+
+Both commands first install the Python packages of requirements.txt that are missing (`make
+setup`). Each block's shortest bench is run at the crossings of the corners outside CI, and the
+results are written to doc/crossings.rst:
+
+    make crossings
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice 45 and the IHP
 SG13G2 kit in $PDK_ROOT. Only a SIGNOFF PASS verdict is signed off; SIGNOFF OPEN means that every
