@@ -115,18 +115,17 @@ def misses(value, row):
 
 
 def judge(printed, row, error):
-    """Value text and result of one row from the values printed under its figure."""
+    """Value text, result and the reason for a missing value, of one row."""
     if not printed:
-        return "none", f"no value: {error}" if error else "no value: not printed"
+        return "none", "no value", error or "not printed"
     values = [number(text) for text in printed]
     if any(value is None for value in values):
-        reason = error or f"unreadable value {' '.join(printed)!r}"
-        return " ".join(printed) or "none", f"no value: {reason}"
+        return "none", "no value", error or f"unreadable value {' '.join(printed)!r}"
     worst = max(values, key=lambda value: distance(value, row))
     result = "misses" if misses(worst, row) else "meets"
     if row.get("stretch"):
         result += " (stretch)"
-    return f"{worst:.4g}", result
+    return f"{worst:.4g}", result, None
 
 
 def passed(record):
@@ -176,9 +175,10 @@ def results(runs, crossing, rows):
             figures, error = {}, f"no run log {log.name} in {log.parent}"
         for row in rows_for(rows, bench):
             figure = row["figure"].split(".", 1)[1]
-            value, result = judge(figures.get(figure, []), row, error)
+            value, result, reason = judge(figures.get(figure, []), row, error)
             records.append({"crossing": crossing[0], "bench": bench, "row": row["name"],
-                            "value": value, "limit": limit_text(row), "result": result})
+                            "value": value, "limit": limit_text(row), "result": result,
+                            "reason": reason})
     return records
 
 
@@ -230,9 +230,9 @@ def document(corners, rows, records):
         "",
         title("1 Conditions"),
         "",
-        "The crossings are listed in the following table. Where VDD is moved, VDDL keeps the corner's",
-        "value. The ff and ss crossings of the passives take the supply and temperature of ff_hot and",
-        "ss_cold.",
+        "The crossings are listed in the following table. The first is the ss_cold corner itself, run",
+        "again beside its 3.6 V crossing. Where VDD is moved, VDDL keeps the corner's value. The",
+        "crossings of the passives take the supply and temperature of ff_hot and ss_cold.",
         "",
         table(["Crossing", "MOS", "VDD (V)", "VDDL (V)", "Temperature (C)", "Resistors", "Capacitors"],
               conditions),
@@ -259,6 +259,15 @@ def document(corners, rows, records):
         text += [f"{len(failed)} of {len(records)} results did not meet their row or gave no value.", ""]
     else:
         text += [f"All {len(records)} results meet their rows.", ""]
+    reasons = {}
+    for record in records:
+        if record["reason"]:
+            reasons.setdefault((record["crossing"], record["bench"], record["reason"]), []).append(record["row"])
+    if reasons:
+        text += ["The runs that gave no value are listed below with the simulator's message.", ""]
+        text += [f"- {bench} at {crossing} ({', '.join(names)}): {reason}"
+                 for (crossing, bench, reason), names in reasons.items()]
+        text += [""]
     return "\n".join(text)
 
 
