@@ -40,9 +40,9 @@ boost-off: setup codes
 	git ls-files -z | xargs -0 cp --parents -t build/boost-off/copy
 	patch -s -p1 -d build/boost-off/copy < bench/boost_off.patch
 	signoff sim signoff/channel.toml step --schematic --samples 0 --corner $(CORNERS) \
-	  --out build/boost-off/on
+	  -j $(CORES) --out build/boost-off/on
 	cd build/boost-off/copy && signoff sim signoff/channel.toml step --schematic --samples 0 \
-	  --corner $(CORNERS) --out ../off
+	  --corner $(CORNERS) -j $(CORES) --out ../off
 	$(PYTHON) bench/boost_off.py build/boost-off/on build/boost-off/off doc/boost.csv
 
 # whole channel through the code sequence at typical, with its plot
@@ -62,7 +62,7 @@ signoff:
 	done; exit $$status
 
 # each block's shortest bench at the corner crossings, outside CI
-crossings: setup codes
+crossings: setup codes layout
 	$(PYTHON) bench/crossings.py --runs $(RUNS) -j $(CORES)
 
 clean:
