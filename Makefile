@@ -32,7 +32,8 @@ layout:
 	$(LAYOUT_PYTHON) layout/picture.py build/gds doc/layout.png
 
 # rise with and without the boost at every corner, schematic, into doc/boost.csv
-# The copy holds the detector off through bench/boost_off.patch.
+# The copy holds the detector off through bench/boost_off.patch, so its boost rows miss
+# and its run exits non-zero. boost_off.py fails on any figure that the copy did not print.
 CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
 boost-off: setup codes
 	rm -rf build/boost-off
@@ -41,7 +42,7 @@ boost-off: setup codes
 	patch -s -p1 -d build/boost-off/copy < bench/boost_off.patch
 	signoff sim signoff/channel.toml step --schematic --samples 0 --corner $(CORNERS) \
 	  -j $(CORES) --out build/boost-off/on
-	cd build/boost-off/copy && signoff sim signoff/channel.toml step --schematic --samples 0 \
+	-cd build/boost-off/copy && signoff sim signoff/channel.toml step --schematic --samples 0 \
 	  --corner $(CORNERS) -j $(CORES) --out ../off
 	$(PYTHON) bench/boost_off.py build/boost-off/on build/boost-off/off doc/boost.csv
 
