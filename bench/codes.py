@@ -13,6 +13,7 @@ SCHEDULES = {
     "step":     [(0, 0), (5, 31), (50, 0)],
     "hold":     [(0, 0), (5, 31), (50, 0), (95, 15)],
     "startup":  [(0, 0), (60, 31)],
+    "wake":     [(0, 31), (100, 0), (145, 31)],
     "select":   [(2 * code, code) for code in range(32)] + [(64, 0)],
     "sequence": [(30 * line, code) for line, code in
                  enumerate([0, 31, 0, 1, 0, 16, 15, 16, 9, 22, 31, 30])],

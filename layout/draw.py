@@ -418,19 +418,29 @@ BUFFER_WELLS = [
 # tachy_boost
 # ==============================================================================
 STARVED = mos_size("4u", "0.5u")
+BLEED   = mos_size("0.3u", "10u")
 
 # rows (active bottom)
-NA, PA = 4.0, 19.5
+NA, NB, NC, PA = 4.0, 17.0, 21.0, 27.5
 
 BOOST_DEVICES = [
     # name     pcell     drain   gate    source  size                              place           options
-    # detector copy between dummies, cascode and inverter NMOS
+    # detector copy between dummies, cascode, inverter and bleed switch NMOS
     ("DAL",    "nmosHV", "VSS",  "VSS",  "VSS",  STAGE,                            (2.00,  NA)),
     ("XMD",    "nmosHV", "nd",   "GATE", "VSS",  mos_size("16u", "2u", 2),         (5.68,  NA)),
     ("DAR",    "nmosHV", "VSS",  "VSS",  "VSS",  STAGE,                            (11.74, NA), {"tie": "right"}),
     ("XMDC",   "nmosHV", "DET",  "VBNC", "nd",   mos_size("2u", "0.45u"),          (17.00, 10.0), DOWN),
     ("XMI1N",  "nmosHV", "DB",   "DET",  "VSS",  mos_size("1u", "0.45u"),          (20.00, NA)),
     ("XMI2N",  "nmosHV", "SW",   "DB",   "VSS",  mos_size("0.5u", "0.45u"),        (22.20, NA)),
+    ("XMBLS",  "nmosHV", "nb6",  "SW",   "VSS",  mos_size("0.3u", "0.45u"),        (24.40, NA)),
+
+    # PUB bleed, a chain over two rows
+    ("XMBL1",  "nmosHV", "PUB",  "VBNC", "nb1",  BLEED,                            (2.00,  NB)),
+    ("XMBL2",  "nmosHV", "nb1",  "VBNC", "nb2",  BLEED,                            (13.68, NB)),
+    ("XMBL3",  "nmosHV", "nb2",  "VBNC", "nb3",  BLEED,                            (25.36, NB)),
+    ("XMBL4",  "nmosHV", "nb3",  "VBNC", "nb4",  BLEED,                            (25.36, NC)),
+    ("XMBL5",  "nmosHV", "nb4",  "VBNC", "nb5",  BLEED,                            (13.68, NC)),
+    ("XMBL6",  "nmosHV", "nb5",  "VBNC", "nb6",  BLEED,                            (2.00,  NC)),
 
     # starved source in series between dummies, then cascode, inverters and bias switch
     ("DSL",    "pmosHV", "VDD",  "VDD",  "VDD",  STARVED,                          (2.00,  PA)),
@@ -446,7 +456,7 @@ BOOST_DEVICES = [
 BOOST_TAPS = [
     # name     pcell     net     length  x      y
     ("TAPS",   "ptap1",  "VSS",  29.0,   1.0,   1.0),
-    ("NB",     "ntap1",  "VDD",  24.0,   1.5,   16.7),
+    ("NB",     "ntap1",  "VDD",  24.0,   1.5,   24.7),
 ]
 
 BOOST_CAPACITORS = [
@@ -488,34 +498,52 @@ BOOST_NETS = {
     ],
     "SW": [
         ("M2", (23.0, "XMI2N.D"), (23.0, "XMI2P.D")),
-        ("M2", (24.965, 17.0), (24.965, "XMSW.G")),
+        ("M2", (24.965, "XMBLS.G"), (24.965, "XMSW.G")),
         ("M3", (23.0, 17.0), (24.965, 17.0)),
     ],
+    "VBNC": [
+        ("M1", "XMDC.G", (16.0, "XMDC.G")),
+        ("M2", (16.0, "XMDC.G"), (16.0, "XMBL1.G"), (16.0, "XMBL6.G")),
+        ("M1", "XMBL1.G", "XMBL3.G"),
+        ("M1", "XMBL6.G", "XMBL4.G"),
+    ],
+    "nb1": [("M1", "XMBL1.S", (13.18, "XMBL1.S"), (13.18, "XMBL2.D"), "XMBL2.D")],
+    "nb2": [("M1", "XMBL2.S", (24.86, "XMBL2.S"), (24.86, "XMBL3.D"), "XMBL3.D")],
+    "nb3": [("M1", "XMBL3.S", (36.6, "XMBL3.S"), (36.6, "XMBL4.D"), "XMBL4.D")],
+    "nb4": [("M1", "XMBL4.S", (24.86, "XMBL4.S"), (24.86, "XMBL5.D"), "XMBL5.D")],
+    "nb5": [("M1", "XMBL5.S", (13.18, "XMBL5.S"), (13.18, "XMBL6.D"), "XMBL6.D")],
+    "nb6": [
+        ("M1", "XMBLS.D", (26.3, "XMBLS.D")),
+        ("M2", (26.3, "XMBLS.D"), (26.3, 16.3)),
+        ("M3", (26.3, 16.3), (12.2, 16.3)),
+        ("M2", (12.2, 16.3), (12.2, "XMBL6.S")),
+    ],
     "PUB": [
-        ("M3", (26.3, 17.7), (28.3, 17.7)),
+        ("M2", (3.0, "XMBL1.D"), (3.0, 17.7)),
+        ("M3", (3.0, 17.7), (28.3, 17.7)),
         ("M2", (28.3, 17.7), "XCC1.T"),
         ("M1", "XMSW.D", (26.3, "XMSW.D")),
         ("M2", (26.3, "XMSW.D"), (26.3, 17.7)),
     ],
     "ns1": [("M1", "XMS1.D", (5.86, "XMS1.D"), (5.86, "XMS2.S"), "XMS2.S")],
     "ns2": [
-        ("M2", (7.2, "XMS2.D"), (7.2, 26.0)),
-        ("M3", (7.2, 26.0), (17.2, 26.0)),
-        ("M2", (17.2, 26.0), (17.2, "XMSC.S")),
+        ("M2", (7.2, "XMS2.D"), (7.2, 34.0)),
+        ("M3", (7.2, 34.0), (17.2, 34.0)),
+        ("M2", (17.2, 34.0), (17.2, "XMSC.S")),
     ],
     "VBP": [
         ("M1", "XMS1.G", "XMS2.G"),
-        ("M2", (5.9, "XMS1.G"), (5.9, 27.2)),
-        ("M3", (5.9, 27.2), (27.0, 27.2)),
-        ("M2", (27.0, 27.2), (27.0, "XMSW.S")),
+        ("M2", (5.9, "XMS1.G"), (5.9, 35.2)),
+        ("M3", (5.9, 35.2), (27.0, 35.2)),
+        ("M2", (27.0, 35.2), (27.0, "XMSW.S")),
         ("M1", "XMSW.S", (27.0, "XMSW.S")),
     ],
 }
 
 BOOST_LABELS = [
     ("GATE", (20.0, 14.6)),
-    ("PUB",  (27.3, 17.7)),
-    ("VBP",  (20.0, 27.2)),
+    ("PUB",  (20.0, 17.7)),
+    ("VBP",  (20.0, 35.2)),
     ("VBPC", "XMSC.G",  "M1"),
     ("VBNC", "XMDC.G",  "M1"),
     ("DB",   (21.65, 12.0), "M2"),
@@ -525,8 +553,8 @@ BOOST_LABELS = [
 ]
 
 BOOST_WELLS = [
-    ("NWell", 0.6, 16.0, 27.2, 26.0),
-    ("TGO",   0.5, 0.4,  37.5, 26.6),
+    ("NWell", 0.6, 24.0, 27.2, 34.0),
+    ("TGO",   0.5, 0.4,  37.5, 34.6),
 ]
 
 

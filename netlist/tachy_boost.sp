@@ -22,4 +22,15 @@ XMI2P SW    DB    VDD   VDD  sg13_hv_pmos w=1u   l=0.45u ng=1
 XMSW  PUB   SW    VBP   VDD  sg13_hv_pmos w=0.5u l=0.45u ng=1  $ small, C_PUB stays low
 XCC1  PUB   GATE  cap_cmim w=9u  l=9u                       $ 0.12 pF, k_c near 0.75
 
+* PUB bleed, 20 nA while the switch is open
+* A late IBIAS can leave PUB stranded above VBP with the switch open. The bleed lowers
+* it until the pull-up lifts GATE and the detector closes the switch.
+XMBL1 PUB   VBNC  nb1   VSS  sg13_hv_nmos w=0.3u l=10u   ng=1  $ longest L of the kit, six carry 1/25 of XMBN
+XMBL2 nb1   VBNC  nb2   VSS  sg13_hv_nmos w=0.3u l=10u   ng=1  $ same unit
+XMBL3 nb2   VBNC  nb3   VSS  sg13_hv_nmos w=0.3u l=10u   ng=1  $ same unit
+XMBL4 nb3   VBNC  nb4   VSS  sg13_hv_nmos w=0.3u l=10u   ng=1  $ same unit
+XMBL5 nb4   VBNC  nb5   VSS  sg13_hv_nmos w=0.3u l=10u   ng=1  $ same unit
+XMBL6 nb5   VBNC  nb6   VSS  sg13_hv_nmos w=0.3u l=10u   ng=1  $ same unit
+XMBLS nb6   SW    VSS   VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1  $ minimum, off at idle so no idle current
+
 .ends tachy_boost
