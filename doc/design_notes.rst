@@ -20,12 +20,12 @@ slewing tail grows, which is why the bypass of note 6 exists.
 2 Detector switch is slow
 =========================
 
-The step bench at tt gives 107 ns from the detector's trip to the switch opening, against a design
+The step bench at tt gave 107 ns from the detector's trip to the switch opening, against a design
 target of 20 ns. The starved current charges the detector output through the first inverter's
-threshold. The pull-up still re-arms at every corner (rearm_ratio 0.91 to 0.93). With the starved
-source at 0.5 uA (note 6) the delay is 97 to 179 ns on the extracted core over the five corners
-(step bench, no mismatch). It gates no row and stays open. The hysteresis tried in note 7 acted only
-after the first inverter had switched, so it did not shorten this delay.
+threshold. With the starved source at 0.5 uA (note 6) the schematic gives 71 to 133 ns over the five
+corners (step bench, no mismatch). The pull-up still re-arms at every corner (rearm_ratio 0.91 to
+0.93), so the delay gates no row, and it stays open. The hysteresis tried in note 7 acted only after
+the first inverter had switched, so it did not shorten the delay.
 
 3 Select edges kick nodes below VSS
 ===================================
@@ -68,12 +68,13 @@ A first bleed without the SW device drew its 20 nA from VBP through the closed s
 iq_ua to 10.14. A slow path from PUB to VBP of 100 MOhm, tried as an ideal resistor since rppd cannot
 reach it in sane area, woke in 15.1 us at sf_cold and weakened the boost.
 
-The bleed was removed later, because its switched stack stopped ngspice at the detector's edges
-(note 8). Without it, the startup bench (schematic) wakes in 0 to 0.12 us and rises in 3.4 to 4.4 us
-at all five corners, and the switch stays closed until IBIAS arrives. The starved source is now two
-reference units in series instead of four, so its leakage against the detector copy's has changed,
-and in these runs the detector no longer trips without bias. That is a property of leakage, not a
-mechanism, so the unbiased trip stays open in the design review (D-items) with its covering run.
+The bleed was taken out once (attempt 5 of note 6) and restored. Without it the startup bench still
+woke at every corner, but only because its 100 MOhm shunt passes about 27 nA through the reference
+before IBIAS arrives. With the pin truly open the detector tripped as the bias came up and left PUB
+0.11 to 0.19 V above VBP, with the pull-up at 2 to 8% of its idle current and a phase margin of 12
+to 19 degrees in that held state (design review D1). The wake bench now starts from an open pin
+(10 GOhm) with code 31 held and IBIAS 50 us late. It gives wake_ratio 0.023 at tt and 0.015 at
+ff_hot without the bleed and 1.00 at every corner with it (schematic).
 
 5 Timestep failures
 ===================
@@ -88,11 +89,10 @@ current tolerance is now 1e-14 A (option abstol), far below the 20 nA bleed and 
 source. The three runs that had failed then finished, and rise_us of the failing step sample moved
 by less than 0.01%.
 
-That did not cure the failure, it moved it (note 8). The hold bench still stopped at fs and 105 C
-with VDD at 3.0 V, and every option tried later (abstol 1e-12, gmin 1e-15, pivrel 0.1, itl4 100,
-method trap) only moved the failing time point. The name of the node is no clue: ib is the first
-node of the deck, and at a 1e-20 s step every node fails the convergence test. The bench's 2 pF on
-ib is the column's bias line and stays.
+That did not cure the failure, it moved it. The hold bench still stopped at fs and 105 C with VDD
+at 3.0 V, and the options tried later (abstol 1e-12, gmin 1e-15, pivrel 0.1, itl4 100, method trap)
+only moved the failing time point. The name of the node is no clue: ib is the first node of the
+deck, and at a 1e-20 s step every node fails the convergence test. Note 8 gives the cure.
 
 6 The boost cycles, and the first stage slews slowly
 ====================================================
@@ -110,10 +110,10 @@ The fix, reached in the attempts below, is a slew tail and a degeneration bypass
 the detector. While the detector is tripped, XMTX (two reference units, 2 uA) joins the tail through
 XMTE, whose gate is the first inverter's output DB, and XMBA and XMBB short the load's degeneration
 resistors, whose 100 kOhm would otherwise stop the mirror from sinking the larger current from a
-low GATE. Both are off at idle, so the quiescent current, the offset and the phase margin keep
-their values. The starved source is halved from four reference units in series to two (1/4 of the
+low GATE. Both are off at idle, so the offset and the phase margin keep their values. The starved source is halved from four reference units in series to two (1/4 of the
 copy's share), so the detector trips about 75 mV below idle instead of about 100 mV (62 to 92 mV
-over the corners on the drawn boost, boost bench), which shortens the boost's onset.
+over the corners on the drawn boost, boost bench), which shortens the boost's onset. The starved
+source's extra 0.25 uA raises the quiescent current from 9.91 uA to 10.16 uA at tt.
 
 The attempts are listed in the following table. Rise times come from the step bench on the
 schematic without mismatch. The first three carry the estimated wire loads of buffer and boost, the
@@ -139,18 +139,20 @@ last two do not (those blocks are drawn and their wire loads were taken out of t
      - 3.26 us at tt, 3.53 us at ff_hot, 3.97 us at sf_cold, one opening at every corner
      - Bypass added
    * - 4: as 3 with the degeneration bypass, bleed kept
-     - 2.18 to 3.03 us over the five corners, one opening, overshoot 14 to 58 mV, speed-up over the
-       boost-off copy 3.6 to 5.6
-     - Bleed removed (note 8)
-   * - 5: as 4 without the bleed (the design)
-     - 3.44 to 4.43 us over the five corners, one opening, overshoot 57 to 90 mV; see doc/boost.csv
-       for the speed-up
+     - 2.18 to 3.03 us over the five corners, one opening, overshoot 14 to 58 mV
+     - Bleed removed for the simulator failures (note 8)
+   * - 5: as 4 without the bleed
+     - 3.44 to 4.43 us over the five corners, one opening, overshoot 57 to 90 mV, speed-up 2.56 at
+       sf_cold and 2.86 at ff_hot. An open bias pin strands the pull-up (note 4)
+     - Bleed restored with backward Euler (note 8)
+   * - 6: attempt 4 simulated with backward Euler (the design)
+     - 2.19 to 3.03 us over the five corners, one opening; see doc/boost.csv for the speed-up
      - Kept and drawn
 
-The design target of a speed-up of 3 or more at every corner is missed at ff_hot and sf_cold by the
-design (doc/boost.csv). The rise stretch of 8 us is met at every corner with 3.6 us of margin.
-Attempt 4 met both, but only with the bleed, which made the simulations fail. A larger coupling
-capacitor (0.21 pF for 0.12 pF) gained under 0.1 us at every corner and was not taken.
+With backward Euler the design meets the speed-up target of 3 or more and the rise stretch at
+every corner (doc/boost.csv, and settle_rise_mismatch_stretch over 10 samples at sf_cold). A larger
+coupling capacitor (0.21 pF for 0.12 pF) gained under 0.1 us at every corner in attempt 5 and was
+not taken.
 
 7 Hysteresis stops the simulator
 ================================
@@ -169,24 +171,30 @@ branch was withdrawn.
 Even without hysteresis, runs stopped with "timestep too small" at the detector's edges: the hold
 bench at tt and sf_cold and the startup bench at ff_hot and sf_cold (schematic), as in the failing
 crossing of fs, 105 C and 3.0 V. A randomized test of bias, buffer, boost and line (eight input steps
-of random size and timing, 42 seeds at sf_cold and 42 at tt, scratch decks outside the project) gave
-5 failed runs of 84 with the bleed and none without it. A bleed stack of 2 um long devices (five
-times the current) failed 24 of 42 at sf_cold, and an always-conducting stack failed 2 of 84. The
-stack of six long devices is turned on and off by SW at the moment the switch changes state, and
-ngspice could not solve those points. The bleed was removed. Its start-up role is covered in
-note 4, and its share of the boost (it lowered PUB by about 0.13 V/us while the switch was open) is
-the difference between attempts 4 and 5 of note 6. Afterwards every bench ran at every corner on
-the schematic and on the extracted core without a simulator error.
+of random size and timing, 42 seeds a case, scratch decks outside the project) gave 4 of 42 failed
+runs at sf_cold with the bleed and none without it, and a bleed stack of 2 um long devices failed 24
+of 42. The bleed's stack of long devices is turned on and off by SW at the moment the switch changes
+state. Without the bleed the pull-up strands (note 4), and the startup bench still stopped once on
+the extracted core, during the supply ramp as DET crossed the first inverter's threshold. Every
+failure left ngspice at a state from which no step, however short, converged, whatever the
+tolerances.
+
+The cure is the integration formula. With backward Euler (option maxord=1 of method gear) the same
+randomized test gave 0 of 42 failures at sf_cold with the bleed, 0 of 42 at tt, and 0 of 42 with the
+2 um stack, and the failing startup run finished. The second-order formula extrapolates through the
+fast edge of DET and DB and lands on states that Newton cannot leave, while backward Euler damps
+them. Its truncation error is still held to reltol 1e-4 by the timestep control. The bleed is back,
+and every configuration runs with maxord=1.
 
 9 Overshoot after the boost
 ===========================
 
-The far end overshoots by 57 to 90 mV after the full-scale rise (step bench, schematic, largest at
-ff_hot), and settles within 20 mV 3.4 to 4.4 us after the code edge. GATE falls to about 0.1 V at
-the hot corners during the boost and must climb back past the release point before the switch
-resets PUB, so the pull-up stays strong for about 0.5 us after the output has reached its level.
-The boost-off copy overshoots more (219 mV at tt), because GATE sits at 0.065 V at the end of its
-slower slew. No row limits the overshoot, and the step bench prints it as overshoot_mv.
+The far end overshoots after the full-scale rise by 14 to 57 mV (schematic, step bench, largest at
+ff_hot and fs_hot), and settles within 20 mV 2.2 to 3.0 us after the code edge. GATE falls to about
+0.15 V at the hot corners during the boost and must climb back past the trip point before the switch
+resets PUB, so the pull-up stays strong for a few hundred nanoseconds after the output has reached
+its level. The boost-off copy overshoots more (218 mV at tt), because GATE sits at 0.065 V at the end
+of its slower slew. No row limits the overshoot, and the step bench prints it as overshoot_mv.
 
 10 Layout
 =========

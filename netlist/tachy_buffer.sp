@@ -34,7 +34,7 @@ XM2B  OUT   GATE  VSS   VSS  sg13_hv_nmos w=16u  l=2u    ng=2
 XM2C  OUT   GATE  VSS   VSS  sg13_hv_nmos w=16u  l=2u    ng=2
 
 * pull-up, six reference units
-XMU   OUT   PUB   VDDO  VDDO sg13_hv_pmos w=24u  l=0.5u  ng=6  $ 6 uA idle in moderate inversion for the boost
+XMU   OUT   PUB   VDDO  VDDO sg13_hv_pmos w=24u  l=0.5u  ng=6  $ 7.4 uA idle at tt, moderate inversion for the boost
 
 * compensation
 XRZ   GATE  nz    VSS   rppd w=0.5u l=57u  b=0              $ 30 kOhm, zero near the line pole, 59 deg at tt
