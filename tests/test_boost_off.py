@@ -34,17 +34,10 @@ def test_missing_corner_fails(tmp_path):
         boost_off.table(tmp_path / "case" / "on", tmp_path / "case" / "off")
 
 
-def test_garbled_figure_fails(tmp_path):
+@pytest.mark.parametrize("broken", ["rise_us = 3.0.1", "rise_us = "])
+def test_garbled_or_empty_figure_fails(tmp_path, broken):
     shutil.copytree(CASE, tmp_path / "case")
     log = tmp_path / "case" / "on" / "spec" / "step" / "tt" / "run.log"
-    log.write_text(log.read_text().replace("rise_us = 3.0", "rise_us = 3.0.1"))
-    with pytest.raises(boost_off.RunError):
-        boost_off.table(tmp_path / "case" / "on", tmp_path / "case" / "off")
-
-
-def test_empty_figure_fails(tmp_path):
-    shutil.copytree(CASE, tmp_path / "case")
-    log = tmp_path / "case" / "on" / "spec" / "step" / "tt" / "run.log"
-    log.write_text(log.read_text().replace("rise_us = 3.0", "rise_us = "))
+    log.write_text(log.read_text().replace("rise_us = 3.0", broken))
     with pytest.raises(boost_off.RunError):
         boost_off.table(tmp_path / "case" / "on", tmp_path / "case" / "off")
