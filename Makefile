@@ -46,9 +46,9 @@ boost-off: setup codes
 	  --corner $(CORNERS) -j $(CORES) --out ../off
 	$(PYTHON) bench/boost_off.py build/boost-off/on build/boost-off/off doc/boost.csv
 
-# whole channel through the code sequence at typical, with its plot
+# whole channel through the code sequence at typical, schematic, with its plot
 sequence: setup codes
-	signoff sim signoff/channel.toml sequence --corner tt
+	signoff sim signoff/channel.toml sequence --corner tt --schematic
 	$(PYTHON) doc/plot_sequence.py build/signoff/channel.sim.sequence doc/sequence_tt.png
 
 # every configuration in signoff/, whole, and the tests of the measurement code

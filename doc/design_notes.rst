@@ -194,7 +194,9 @@ ff_hot and fs_hot), and settles within 20 mV 2.2 to 3.0 us after the code edge. 
 0.15 V at the hot corners during the boost and must climb back past the trip point before the switch
 resets PUB, so the pull-up stays strong for a few hundred nanoseconds after the output has reached
 its level. The boost-off copy overshoots more (218 mV at tt), because GATE sits at 0.065 V at the end
-of its slower slew. No row limits the overshoot, and the step bench prints it as overshoot_mv.
+of its slower slew. Partial rising steps trip the boost as well and overshoot by up to about 50 mV
+at tt (sequence bench, schematic, doc/sequence_tt.png), and every step still settles within 20 mV
+by 15 us. No row limits the overshoot, and the step bench prints it as overshoot_mv.
 
 10 Layout
 =========

@@ -95,8 +95,8 @@ The drawn buffer (left) and boost (right), from layout/draw.py, are shown below.
 
 ## 3 Use
 
-The main job runs the whole channel through the code sequence at typical and plots the far end of
-the line to doc/sequence_tt.png:
+The main job runs the whole channel through the code sequence at typical on the schematic and plots
+the far end of the line to doc/sequence_tt.png:
 
     make sequence
 
