@@ -58,8 +58,8 @@ built yet, and every open item stands in signoff/pending.
 | Wake with IBIAS after VDD, line at 0 V | startup | 0 us | 0.11 us (sf_cold) | 0 us | 0.13 us (sf_cold) | 15 us |
 | First full-scale rise after that start | startup | 2.94 us | 3.04 us (ff_hot) | 3.09 us | 3.60 us (sf_cold) | 15 us |
 | Pull-up after a wake from an open IBIAS pin | wake | 1.00 | 1.00 | 1.00 | 1.00 | 0.8 to 1.25 |
-| Wrong codes 0 to 31 at the tree output | select | | | 0 | 0 | 0 |
-| The same with VDD 3.6 V and VDDL 1.08 V, cold | select | | | | 0 (ss_cold, sf_cold) | 0 |
+| Wrong codes 0 to 31 at the tree output | select | 0 | 0 | 0 | 0 | 0 |
+| The same with VDD 3.6 V and VDDL 1.08 V, cold | select | | 0 (ss_cold, sf_cold) | | 0 (ss_cold, sf_cold) | 0 |
 | Rising slew of the far end, 10 to 90% | step | 1.01 V/us | 0.83 V/us (sf_cold) | 0.98 V/us | 0.78 V/us (sf_cold) | none |
 | Far-end overshoot of the rise | step | 29 mV | 57 mV (ff_hot) | 53 mV | 79 mV (ff_hot) | none |
 | Peak boosted pull-up current | step | 48.3 uA | | 48.6 uA | | none |
