@@ -11,7 +11,7 @@ CONFIGS       := $(filter-out %.limits.toml,$(CONFIGS))
 
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all setup codes sequence layout boost-off test unit signoff crossings clean
+.PHONY: all setup codes sequence layout boost-off logic flow test unit signoff crossings clean
 
 all: codes
 
@@ -50,6 +50,13 @@ boost-off: setup codes
 sequence: setup codes
 	signoff sim signoff/channel.toml sequence --corner tt --schematic
 	$(PYTHON) doc/plot_sequence.py build/signoff/channel.sim.sequence doc/sequence_tt.png
+
+# line latch RTL in Icarus, and through the stock flow
+logic:
+	signoff sim signoff/channel.toml logic --corner tt --out build/sim-logic
+
+flow:
+	signoff sim signoff/channel.toml flow --corner tt --out build/sim-flow
 
 # every configuration in signoff/, whole, and the tests of the measurement code
 test: setup codes layout unit signoff

@@ -36,8 +36,8 @@ signoff/channel.toml step hold loop idle offset startup select wake sequence --s
 0`, with every block as its schematic. The extracted columns come from one `signoff run
 signoff/channel.toml`, in which the buffer and the boost are simulated from their drawn and
 extracted layouts and the other blocks from their schematics; it also ran the mismatch samples.
-Offset and quiescent current are judged at tt only. The error model and the line latch are not
-built yet, and every open item stands in signoff/pending.
+Offset and quiescent current are judged at tt only. The error model is not built yet, and every
+open item stands in signoff/pending.
 
 | Row | Bench | Schematic tt | Schematic worst | Extracted tt | Extracted worst | Limit |
 |---|---|---|---|---|---|---|
@@ -92,6 +92,23 @@ shown below.
 The drawn buffer (left) and boost (right), from layout/draw.py, are shown below.
 
 ![Drawn buffer and boost](doc/layout.png)
+
+The line latch (rtl/tachy_latch.sv) is judged by two command benches. The logic bench runs a
+self-checking Icarus testbench (bench/logic) against a reference model of its own, from an unknown
+start through reset, directed codes and 5000 fixed-seed random cycles with resets among them. The
+flow bench takes the latch through the kit's stock OpenROAD flow (flow/) with a 50 ns clock, the
+20 MHz code bus of a 480-channel column, and times it at the slow and fast Liberty corners with a
+5% derate. The following table gives their figures from one `signoff sim` of each bench.
+
+| Row | Bench | Result | Limit |
+|---|---|---|---|
+| Mismatches of D and DN against the reference model | logic | 0 | 0 |
+| Checks with D or DN unknown after reset | logic | 0 | 0 |
+| Detailed-route violations | flow | 0 | 0 |
+| Worst setup slack at the slow corner | flow | 29.03 ns | 0 ns at least |
+| Worst hold slack at the fast corner | flow | 0.096 ns | 0 ns at least |
+
+The flow takes about 40 s on two cores (`make flow`), and the logic bench about 1 s (`make logic`).
 
 ## 3 Use
 
