@@ -5,7 +5,6 @@ PYTHON        ?= python3
 CORES         ?= 2
 RUNS          ?= build/crossings
 SIGNOFF_FLAGS ?=
-PACKAGES      := matplotlib numpy pytest
 CONFIGS       := $(wildcard signoff/*.toml)
 CONFIGS       := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -15,9 +14,11 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 all: codes
 
-# Python packages of the plot, the tests and the scripts, installed only when missing
+# Python packages of requirements.txt, installed only when missing
+# Each package's name is also its import name, so the list is read from requirements.txt alone.
 setup:
-	@for package in $(PACKAGES); do \
+	@packages=$$(sed -e 's/[#;<>=!~[ ].*//' requirements.txt) || exit 1; \
+	for package in $$packages; do \
 	  $(PYTHON) -c "import $$package" 2>/dev/null || missing=1; \
 	done; \
 	if [ -n "$$missing" ]; then $(PYTHON) -m pip install --quiet -r requirements.txt; fi
@@ -31,7 +32,7 @@ layout:
 	$(LAYOUT_PYTHON) layout/draw.py build/gds
 	$(LAYOUT_PYTHON) layout/picture.py build/gds doc/layout.png
 
-# rise with and without the boost at every corner, schematic, into doc/boost.csv
+# rise with and without the boost at every corner, schematic, into doc/boost.csv and its plot
 # The copy holds the detector off through bench/boost_off.patch, so its boost rows miss
 # and its run exits non-zero. boost_off.py fails on any figure that the copy did not print.
 CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
@@ -44,7 +45,8 @@ boost-off: setup codes
 	  -j $(CORES) --out build/boost-off/on
 	-cd build/boost-off/copy && signoff sim signoff/channel.toml step --schematic --samples 0 \
 	  --corner $(CORNERS) -j $(CORES) --out ../off
-	$(PYTHON) bench/boost_off.py build/boost-off/on build/boost-off/off doc/boost.csv
+	$(PYTHON) bench/boost_off.py $(CORNERS) build/boost-off/on build/boost-off/off doc/boost.csv
+	$(PYTHON) doc/plot_steps.py $(CORNERS) build/boost-off/on build/boost-off/off doc/step_corners.png
 
 # whole channel through the code sequence at typical, schematic, with its plot
 sequence: setup codes

@@ -4,11 +4,11 @@
 """Reads the step runs of the product and of the boost-off copy and writes
 doc/boost.csv."""
 
-import re
 import sys
 from pathlib import Path
 
-CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
+from crossings import number, read_log
+
 FIGURES = ["rise_us", "rise_slew", "boost_openings", "overshoot_mv"]
 COMMAND = "make boost-off"
 
@@ -21,24 +21,34 @@ def figures(log_path):
     """The figures a step run printed, as name to float."""
     if not Path(log_path).is_file():
         raise RunError(f"{log_path}: no run log")
+    printed, error = read_log(Path(log_path).read_text(errors="replace"))
     found = {}
-    for line in Path(log_path).read_text().splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match and match.group(1) in FIGURES:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise RunError(f"{log_path}: unparsed {line.strip()!r}")
+    for name in FIGURES:
+        if name not in printed:
+            continue
+        value = number(printed[name][-1])
+        if value is None:
+            raise RunError(f"{log_path}: unparsed {name} = {printed[name][-1]!r}")
+        found[name] = value
     missing = [name for name in FIGURES if name not in found]
     if missing:
-        raise RunError(f"{log_path}: no {', '.join(missing)}")
+        reason = f" ({error})" if error else ""
+        raise RunError(f"{log_path}: no {', '.join(missing)}{reason}")
     return found
 
 
-def table(boost_dir, off_dir):
+def corner_list(text):
+    """Corner names from a comma-separated list, such as the Makefile's CORNERS."""
+    corners = [name.strip() for name in text.split(",")]
+    if not all(corners) or len(set(corners)) != len(corners):
+        raise RunError(f"corner list {text!r} has an empty or repeated name")
+    return corners
+
+
+def table(corners, boost_dir, off_dir):
     """Rows of corner, boosted and boost-off figures and the speed-up."""
     rows = []
-    for corner in CORNERS:
+    for corner in corners:
         on = figures(Path(boost_dir) / "spec" / "step" / corner / "run.log")
         off = figures(Path(off_dir) / "spec" / "step" / corner / "run.log")
         if on["rise_us"] <= 0:
@@ -59,15 +69,15 @@ def csv_text(rows):
 
 
 def main(argv):
-    if len(argv) != 4:
-        print("usage: boost_off.py BOOST_RUN OFF_RUN OUT_CSV", file=sys.stderr)
+    if len(argv) != 5:
+        print("usage: boost_off.py CORNERS BOOST_RUN OFF_RUN OUT_CSV", file=sys.stderr)
         return 2
     try:
-        text = csv_text(table(argv[1], argv[2]))
+        text = csv_text(table(corner_list(argv[1]), argv[2], argv[3]))
     except RunError as error:
         print(f"boost_off: {error}", file=sys.stderr)
         return 1
-    Path(argv[3]).write_text(text)
+    Path(argv[4]).write_text(text)
     print(text, end="")
     return 0
 

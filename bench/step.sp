@@ -19,7 +19,9 @@ CT31  t31   0     34p
 
 .control
 save far out vdd v(xdut.gate) v(xdut.pub) v(xdut.vbp) v(xdut.xbst.det) v(xdut.sw) vddo#branch
+set filetype=binary
 tran 5n 95u
+write step.raw far out
 let pullup = -i(vddo)
 
 * final levels at the end of each 45 us hold
