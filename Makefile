@@ -10,7 +10,8 @@ CONFIGS       := $(filter-out %.limits.toml,$(CONFIGS))
 
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all setup codes sequence layout boost-off logic flow test unit signoff crossings clean
+.PHONY: all setup codes sequence layout boost-off model-figures logic flow test unit signoff \
+        crossings clean
 
 all: codes
 
@@ -52,6 +53,10 @@ boost-off: setup codes
 sequence: setup codes
 	signoff sim signoff/channel.toml sequence --corner tt --schematic
 	$(PYTHON) doc/plot_sequence.py build/signoff/channel.sim.sequence doc/sequence_tt.png
+
+# model figures from the last run of bench model at every corner, in build/model
+model-figures: setup
+	$(PYTHON) doc/plot_model.py $(CORNERS) build/model doc
 
 # line latch RTL in Icarus, and through the stock flow
 logic:

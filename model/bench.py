@@ -1,0 +1,167 @@
+# ==============================================================================
+# bench.py  model bench: block runs, error budget, rise agreement
+# ==============================================================================
+import csv
+import json
+import os
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import accuracy, blocks, settling, spice
+from model.spice import ROOT, SpiceError
+
+NOISE_CODE = 15
+
+
+def line_sections():
+    """Series resistors and shunt capacitors of the bench's data line."""
+    body = spice.subcircuit((ROOT / "bench" / "line.sp").read_text(), "tachy_line")
+    resistors = [spice.number(t[3]) for t in body if t[0].upper().startswith("R")]
+    capacitors = [spice.number(t[3]) for t in body if t[0].upper().startswith("C")]
+    if not resistors or len(resistors) != len(capacitors):
+        raise SpiceError("the line is not a ladder of R and C sections")
+    return resistors, capacitors
+
+
+def string_segment_area(text):
+    """Mean drawn area of the string's rppd segments."""
+    body = spice.subcircuit(text, "tachy_string")
+    areas = [spice.parameter(t, "w") * spice.parameter(t, "l") for t in
+             spice.devices(body, "rppd", [])]
+    if len(areas) != accuracy.CODES - 1:
+        raise SpiceError(f"{len(areas)} string segments, not {accuracy.CODES - 1}")
+    return float(np.mean(areas))
+
+
+def netlist_kind(text):
+    """Whether the buffer in the netlist is the schematic or an extraction."""
+    body = spice.subcircuit(text, "tachy_buffer")
+    return "schematic" if any(t[0].upper() == "XMPA1" for t in body) else "extracted"
+
+
+def parameters(runner, text, vdd):
+    """Everything the settling model takes, from the block runs."""
+    operating = blocks.operating_points(runner)
+    codes = blocks.code_levels(runner)
+    miller = blocks.miller_capacitor(runner, text)
+    capacitance = blocks.capacitances(runner, operating[-1], miller)
+    boost = blocks.boost_ramp(runner, operating[0]["gate"], vdd)
+    resistors, capacitors = line_sections()
+    return {
+        "first": blocks.first_stage(runner, vdd, codes["levels"][-1]),
+        "second": blocks.second_stage(runner, vdd),
+        "grid_inn": blocks.GRID_INN, "grid_gate": blocks.GRID_GATE,
+        "grid_out": blocks.GRID_OUT, "grid_second_gate": blocks.GRID_SECOND_GATE,
+        "rz": blocks.resistance(runner, text, ("gate", "nz")),
+        "c_gate": capacitance["gate"], "c_miller": miller, "c_out": capacitance["out"],
+        "line_r": resistors, "line_c": capacitors,
+        "start": operating[0],
+        "select_delay": codes["select_delay"],
+        **boost,
+    }, operating, codes
+
+
+def write_csv(path, header, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(rows)
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"model: no sign-off setting {error}", file=sys.stderr)
+        return 2
+    try:
+        runner = spice.Runner(folder, header, netlist)
+        text = Path(netlist).read_text()
+        kind = netlist_kind(text)
+
+        # settling
+        model, operating, codes = parameters(runner, text, vdd)
+        model_rise, wave = settling.rise_time(model)
+        step = blocks.transistor_step(runner)
+        transistor_rise = settling.settle_time(step[:, 0], step[:, 3], step[-1, 3])
+        agreement = abs(model_rise - transistor_rise) / transistor_rise * 100
+
+        # offset at the three levels, then at each code's level
+        mismatch = accuracy.kit_mismatch()
+        sigmas = [accuracy.offset_sigma(blocks.devices(runner, text, operating, vdd, k),
+                                        mismatch) for k in range(len(blocks.LEVELS))]
+        levels = accuracy.far_levels(codes["levels"], blocks.transfer(runner))
+        offset_mv = np.interp(levels, blocks.LEVELS, sigmas) * 1e3
+        string_mv = accuracy.string_sigma(string_segment_area(text)) * 1e3
+        sigma_mv = np.hypot(offset_mv, string_mv)
+        linear = accuracy.linearity(levels)
+        error_mv, worst_code = accuracy.error_budget(linear["error_mv"], sigma_mv)
+
+        # noise
+        names, values = blocks.noise(runner, NOISE_CODE)
+        noise = accuracy.noise_parts(names, values, NOISE_CODE)
+        deviation = accuracy.column(sigmas[1] * 1e3)
+    except (SpiceError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    # records of this corner, in the run folder and under build/model
+    write_csv(folder / "linearity.csv",
+              ["code", "tree_v", "far_v", "ideal_v", "error_mv", "offset_sigma_mv",
+               "string_sigma_mv", "inl_lsb", "dnl_lsb"],
+              [[code, f"{codes['levels'][code]:.6f}", f"{levels[code]:.6f}",
+                f"{accuracy.ideal(code):.6f}", f"{linear['error_mv'][code]:.3f}",
+                f"{offset_mv[code]:.3f}", f"{string_mv[code]:.3f}",
+                f"{linear['inl_lsb'][code]:.4f}",
+                f"{linear['dnl_lsb'][code]:.4f}"] for code in range(accuracy.CODES)])
+    write_csv(folder / "column.csv", ["channel", "deviation_mv"],
+              [[k, f"{value:.4f}"] for k, value in enumerate(deviation)])
+    grid = np.arange(0, 12e-6, 10e-9)
+    write_csv(folder / "rise.csv", ["time_us", "model_far_v", "transistor_far_v",
+                                    "model_gate_v", "transistor_gate_v", "model_pub_v",
+                                    "transistor_pub_v"],
+              [[f"{t * 1e6:.3f}", f"{a:.5f}", f"{b:.5f}", f"{c:.5f}", f"{d:.5f}",
+                f"{e:.5f}", f"{f:.5f}"] for t, a, b, c, d, e, f in zip(
+                  grid, np.interp(grid, wave["time"], wave["far"]),
+                  np.interp(grid, step[:, 0], step[:, 3]),
+                  np.interp(grid, wave["time"], wave["gate"]),
+                  np.interp(grid, step[:, 0], step[:, 4]),
+                  np.interp(grid, wave["time"], wave["pub"]),
+                  np.interp(grid, step[:, 0], step[:, 5]))])
+    summary = {
+        "corner": corner, "netlist": kind, "run": str(folder),
+        "model_rise_us": model_rise * 1e6, "transistor_rise_us": transistor_rise * 1e6,
+        "rise_agreement_pct": agreement, "error_mv": error_mv, "worst_code": worst_code,
+        "offset_sigma_mv": [s * 1e3 for s in sigmas], "levels_v": list(blocks.LEVELS),
+        "noise_uv": noise["total"] * 1e6, "tree_noise_uv": noise["tree"] * 1e6,
+        "string_noise_uv": noise["string"] * 1e6, "noise_band_hz": list(noise["band"]),
+        "boost_openings": wave["openings"],
+        "parameters": {key: float(value) for key, value in model.items()
+                       if np.isscalar(value)},
+    }
+    (folder / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
+    record = ROOT / "build" / "model" / corner
+    record.mkdir(parents=True, exist_ok=True)
+    for name in ("linearity.csv", "column.csv", "rise.csv", "summary.json"):
+        shutil.copy(folder / name, record / name)
+
+    print(f"error_mv = {error_mv:.3f}")
+    print(f"rise_agreement_pct = {agreement:.2f}")
+    print(f"model_rise_us = {model_rise * 1e6:.3f}")
+    print(f"transistor_rise_us = {transistor_rise * 1e6:.3f}")
+    print(f"offset_sigma_mv = {sigmas[1] * 1e3:.3f}")
+    print(f"worst_code = {worst_code}")
+    print(f"inl_lsb = {np.max(np.abs(linear['inl_lsb'])):.4f}")
+    print(f"dnl_lsb = {np.max(np.abs(linear['dnl_lsb'])):.4f}")
+    print(f"noise_uv = {noise['total'] * 1e6:.2f}")
+    print(f"model_boost_openings = {wave['openings']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

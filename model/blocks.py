@@ -1,0 +1,544 @@
+# ==============================================================================
+# blocks.py  block simulations that set the model's parameters
+# ==============================================================================
+import math
+
+import numpy as np
+
+from model import spice
+from model.spice import ROOT, SpiceError, read_figures, read_raw, read_table
+
+LEVELS = (0.2, 0.9, 1.6)
+LSB = (1.6012 - 0.2) / 31
+STEP_AT_US = 5.0
+STEP_HOLD_US = 45.0
+
+SOURCES = """
+VDD   vdd   0     {vdd}
+VDDO  vddo  0     {vdd}
+IREF  ib    0     1u
+RSH   ib    0     100meg
+CSH   ib    0     2p
+RSRC  ibias ib    10k
+"""
+
+BIAS = SOURCES + """
+XBIAS ibias vbp vbpc vbnc vdd 0 tachy_bias
+"""
+
+STRING = """
+VREFL refl  0     0.2
+VREFH refh  0     1.6012
+RREFL refl  t0    20
+RREFH refh  t31   20
+XSTR  t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23
++     t24 t25 t26 t27 t28 t29 t30 t31 0 tachy_string
+CT0   t0    0     34p
+CT15  t15   0     34p
+CT16  t16   0     34p
+CT31  t31   0     34p
+"""
+
+TAPS = " ".join(f"t{k}" for k in range(32))
+
+
+def code_sources(schedule):
+    """PWL sources of the five bits and complements, through 1 kOhm."""
+    codes = spice.bench_module("codes")
+    lines = []
+    for bit in range(5):
+        lines.append(f"VC{bit}  cs{bit}  0  pwl({codes.levels(schedule, bit, 0)})")
+        lines.append(f"VCN{bit} csn{bit} 0  pwl({codes.levels(schedule, bit, 1)})")
+        lines.append(f"RD{bit}  cs{bit}  d{bit}  1k")
+        lines.append(f"RDN{bit} csn{bit} dn{bit} 1k")
+    return "\n".join(lines)
+
+
+def echo(names):
+    """Control lines that print vectors as figures."""
+    return "\n".join(f'echo "{name} = ${name}"'.replace("$", "$&") for name in names)
+
+
+# ------------------------------------------------------------------------------
+# Operating points of the unity-gain buffer
+# ------------------------------------------------------------------------------
+def operating_points(runner):
+    body = BIAS + """
+.param vin=0.9
+VIN   inp   0     {vin}
+XBUF  inp out out gate pub vbp db sw vdd vddo 0 tachy_buffer
+XBST  gate pub vbp vbpc vbnc db sw vdd 0 tachy_boost
+.include bench/line.sp
+XLINE out far tachy_line
+"""
+    control, names = [], []
+    for index, level in enumerate(LEVELS):
+        control += [f"alterparam vin={level}", "reset", "op"]
+        for name, expression in (("gate", "v(gate)"), ("out", "v(out)"),
+                                 ("vbp", "v(vbp)"), ("pub", "v(pub)"),
+                                 ("tail", "v(xbuf.ntail)"), ("nd", "v(xbuf.nd)"),
+                                 ("nsa", "v(xbuf.nsa)"), ("pullup", "-i(vddo)"),
+                                 ("supply", "-i(vdd)")):
+            control.append(f"let {name}_{index} = {expression}")
+            control.append(echo([f"{name}_{index}"]))
+            names.append(f"{name}_{index}")
+    log = runner.run("operating", body, "\n".join(control))
+    values = read_figures(log, names)
+    return [{name: values[f"{name}_{index}"] for name in
+             ("gate", "out", "vbp", "pub", "tail", "nd", "nsa", "pullup", "supply")}
+            for index in range(len(LEVELS))]
+
+
+# ------------------------------------------------------------------------------
+# Stage transfers, nodes held by sources
+# ------------------------------------------------------------------------------
+GRID_GATE = np.round(np.arange(0.05, 0.951, 0.05), 3)
+GRID_INN = np.round(np.arange(0.10, 2.001, 0.01), 3)
+GRID_OUT = np.round(np.arange(0.1, 1.81, 0.1), 3)
+GRID_SECOND_GATE = np.round(np.arange(0.0, 1.201, 0.01), 3)
+GRID_PUB = np.round(np.arange(1.2, 3.601, 0.01), 3)
+
+
+def sweep(source, grid):
+    """A dc sweep clause over an evenly spaced grid, its last point included."""
+    step = (grid[-1] - grid[0]) / (len(grid) - 1)
+    return f"{source} {grid[0]:.4f} {grid[-1] + step / 2:.4f} {step:.4f}"
+
+
+def nested(table, inner, outer):
+    """A two-source dc sweep's vector as (outer, inner)."""
+    if table.shape[0] != len(inner) * len(outer):
+        raise SpiceError(f"{table.shape[0]} points for a {len(outer)} x {len(inner)} sweep")
+    return table[:, 1].reshape(len(outer), len(inner))
+
+
+def held_buffer(vdd, inp):
+    """The buffer alone with its inputs, GATE, OUT, PUB and boost controls on sources."""
+    return BIAS + f"""
+VP    inp   0     {inp}
+VN    inn   0     0.9
+VG    gate  0     0.6
+VO    out   0     0.9
+VPU   pub   0     {vdd}
+VBN   db    0     {vdd}
+VBS   sw    0     0
+XBUF  inp inn out gate pub vbp db sw vdd vddo 0 tachy_buffer
+"""
+
+
+def first_stage(runner, vdd, inp):
+    """Current the first stage sinks from GATE, over INN and GATE, idle and boosted."""
+    body = held_buffer(vdd, inp)
+    control = f"""
+dc {sweep("VN", GRID_INN)} {sweep("VG", GRID_GATE)}
+wrdata first_idle.txt -i(vg)
+alter vbn dc = 0
+alter vbs dc = {vdd}
+dc {sweep("VN", GRID_INN)} {sweep("VG", GRID_GATE)}
+wrdata first_boosted.txt -i(vg)
+"""
+    runner.run("first", body, control)
+    return {state: nested(read_table(runner.path(f"first_{state}.txt"), 1),
+                          GRID_INN, GRID_GATE)
+            for state in ("idle", "boosted")}
+
+
+def second_stage(runner, vdd):
+    """NMOS sink over GATE and OUT, and pull-up source over PUB and OUT."""
+    body = held_buffer(vdd, 0.9)
+    control = f"""
+dc {sweep("VG", GRID_SECOND_GATE)} {sweep("VO", GRID_OUT)}
+wrdata second_sink.txt -i(vo)
+alter vg dc = 0
+dc {sweep("VPU", GRID_PUB)} {sweep("VO", GRID_OUT)}
+wrdata second_pullup.txt i(vo)
+"""
+    runner.run("second", body, control)
+    sink = nested(read_table(runner.path("second_sink.txt"), 1), GRID_SECOND_GATE, GRID_OUT)
+    pullup = nested(read_table(runner.path("second_pullup.txt"), 1), GRID_PUB, GRID_OUT)
+    # PUB above VDD is not swept
+    keep = GRID_PUB <= vdd + 1e-9
+    return {"sink": sink, "pullup": pullup[:, keep], "pub_grid": GRID_PUB[keep]}
+
+
+# ------------------------------------------------------------------------------
+# Node capacitances at 10 kHz
+# ------------------------------------------------------------------------------
+def miller_capacitor(runner, netlist_text):
+    """Cc from copies of the netlist's cap_cmim instances between nz and OUT."""
+    body = spice.subcircuit(netlist_text, "tachy_buffer")
+    parts = [t for t in spice.devices(body, "cap_cmim", [])
+             if {t[1].lower(), t[2].lower()} == {"nz", "out"}]
+    if not parts:
+        raise SpiceError("no cap_cmim between nz and OUT")
+    frequency = 1e4
+    deck = "VC ca 0 dc 0 ac 1\n" + copy_devices(parts, "C", {"nz": "ca", "out": "0"})
+    control = f"""
+ac lin 1 {frequency} {frequency}
+let farads = -imag(i(vc)) / {2 * math.pi * frequency}
+{echo(["farads"])}
+"""
+    return read_figures(runner.run("miller", deck, control), ["farads"])["farads"]
+
+
+def capacitances(runner, operating, miller):
+    frequency = 1e4
+    omega = 2 * math.pi * frequency
+    body = BIAS + f"""
+VP    inp   0     1.6
+VN    inn   0     1.6
+VG    gate  0     dc {operating['gate']} ac 1
+VO    out   0     dc 1.6 ac 0
+XBUF  inp inn out gate pub vbp db sw vdd vddo 0 tachy_buffer
+XBST  gate pub vbp vbpc vbnc db sw vdd 0 tachy_boost
+"""
+    control = f"""
+ac lin 1 {frequency} {frequency}
+let gate_c = -imag(i(vg)) / {omega}
+let miller_c = imag(i(vo)) / {omega}
+let second_gm = real(i(vo))
+{echo(["gate_c", "miller_c", "second_gm"])}
+alter vg ac = 0
+alter vo ac = 1
+ac lin 1 {frequency} {frequency}
+let out_c = -imag(i(vo)) / {omega}
+{echo(["out_c"])}
+"""
+    values = read_figures(runner.run("capacitance", body, control),
+                          ["gate_c", "miller_c", "second_gm", "out_c"])
+    gate = values["gate_c"] - miller
+    out = values["out_c"] - miller
+    if miller <= 0 or gate <= 0 or out <= 0:
+        raise SpiceError(f"capacitances not positive: {values}")
+    return {"miller": miller, "gate": gate, "out": out, "second_gm": abs(values["second_gm"])}
+
+
+# ------------------------------------------------------------------------------
+# Boost against a GATE ramp
+# ------------------------------------------------------------------------------
+SWITCH_THRESHOLD = 0.6
+KICK_SETTLE = 10e-9
+
+
+def ramp_schedule(gate_idle):
+    """GATE and OUT corner points of the boost run, and its phases, in us and V.
+
+    GATE falls slowly and fast to find the trip level and the delay to the switch,
+    is held low while OUT ramps (bleed and the pull-up's drain coupling), and rises
+    slowly and fast to find the release level and its delay. The rest before the
+    fast fall lets the bleed stack charge up again, as it does between line steps.
+    """
+    low = max(gate_idle - 0.35, 0.1)
+    depth = gate_idle - low
+    phases = [("idle", 2.0, gate_idle, None),
+              ("slow_fall", 0.2 / 0.05, gate_idle - 0.2, None),
+              ("reset", 0.2, gate_idle, None),
+              ("rest", 8.0, gate_idle, None),
+              ("fast_fall", depth / 0.4, low, None),
+              ("bleed", 2.0, low, None),
+              ("out_ramp", 1.0, low, 1.4),
+              ("slow_rise", depth / 0.1, gate_idle, None),
+              ("rest_again", 2.0, gate_idle, None),
+              ("fall_again", depth / 0.4, low, None),
+              ("hold_again", 0.5, low, None),
+              ("fast_rise", depth / 0.8, gate_idle, None),
+              ("end", 2.0, gate_idle, None)]
+    gate, out, bounds = [(0.0, gate_idle)], [(0.0, 0.4)], {}
+    time, level = 0.0, 0.4
+    for name, length, gate_level, out_level in phases:
+        bounds[name] = (time, time + length)
+        time += length
+        gate.append((time, gate_level))
+        if out_level is not None:
+            out.append((time - length, level))
+            level = out_level
+        out.append((time, level))
+    return gate, out, bounds
+
+
+def boost_ramp(runner, gate_idle, vdd):
+    """GATE and OUT forced; PUB, switch and pull-up current as they move."""
+    gate, out, bounds = ramp_schedule(gate_idle)
+    def points(pairs):
+        return " ".join(f"{t:.4f}u {v:.4f}" for t, v in pairs)
+    body = BIAS + f"""
+VP    inp   0     0.9
+VN    inn   0     0.9
+VG    gate  0     pwl({points(gate)})
+VO    out   0     pwl({points(out)})
+XBUF  inp inn out gate pub vbp db sw vdd vddo 0 tachy_buffer
+XBST  gate pub vbp vbpc vbnc db sw vdd 0 tachy_boost
+"""
+    control = f"""
+tran 2n {gate[-1][0]:.4f}u
+wrdata boost.txt v(gate) v(pub) v(sw) v(out) v(vbp)
+"""
+    runner.run("boost", body, control)
+    return boost_figures(read_table(runner.path("boost.txt"), 5), vdd, bounds)
+
+
+def boost_figures(table, vdd, bounds):
+    """Trip and release levels with their delays, couplings, bleed and PUB's return."""
+    time, gate, pub, switch, out = (table[:, k] for k in range(5))
+    vbp = table[0, 5]
+
+    def window(name, start=0.0, end=0.0):
+        begin, finish = bounds[name]
+        return (time >= (begin + start) * 1e-6) & (time <= (finish + end) * 1e-6)
+
+    def crossing(name, opening, end=0.3):
+        """First change of the switch to the wanted state in a phase; it must stay there.
+
+        The PMOS switch holds PUB until its gate SW has risen to VBP, and takes hold
+        again once SW is a threshold below VBP, so those levels mark open and closed.
+        """
+        inside = np.flatnonzero(window(name, end=end))
+        level = vbp if opening else vbp - SWITCH_THRESHOLD
+        state = switch[inside] > level
+        change = np.flatnonzero((state[1:] == opening) & (state[:-1] != opening))
+        if not len(change) or state[0] == opening or state[-1] != opening:
+            raise SpiceError(f"the switch did not {'open' if opening else 'close'} "
+                             f"in phase {name}")
+        return inside[change[0] + 1]
+
+    def rate(name):
+        begin, finish = bounds[name]
+        inside = window(name)
+        return abs(gate[inside][-1] - gate[inside][0]) / ((finish - begin) * 1e-6)
+
+    # trip level and delay from a slow and a fast fall
+    slow_open, fast_open = crossing("slow_fall", True, end=0.0), crossing("fast_fall", True)
+    delay_open = (gate[slow_open] - gate[fast_open]) / (rate("fast_fall") - rate("slow_fall"))
+    trip = gate[slow_open] + rate("slow_fall") * delay_open
+
+    # release level and delay from a slow and a fast rise
+    slow_close, fast_close = crossing("slow_rise", False), crossing("fast_rise", False)
+    delay_close = ((gate[fast_close] - gate[slow_close]) /
+                   (rate("fast_rise") - rate("slow_rise")))
+    release_level = gate[slow_close] - rate("slow_rise") * delay_close
+
+    def slope(name, signal, start=0.1):
+        inside = window(name, start=start)
+        if inside.sum() < 10:
+            raise SpiceError(f"too few points in phase {name}")
+        return np.polyfit(time[inside], signal[inside], 1)[0]
+
+    # The bleed draws on PUB only once its stack, charged up while the switch was
+    # closed, has run down, so its full rate is taken late in the hold and its
+    # onset from the first opening after a long rest. The switch's own edge kicks
+    # PUB up as it opens.
+    bleed = -slope("bleed", pub, start=1.0)
+
+    def drift(index, onset):
+        return bleed * np.maximum(time[index] - time[fast_open] - onset, 0.0)
+
+    after = np.flatnonzero(window("fast_fall", end=0.0) &
+                           (time > time[fast_open] + KICK_SETTLE))
+    if len(after) < 10:
+        raise SpiceError("too few points of the open falling ramp")
+    onset = math.inf
+    for _ in range(2):
+        moved = pub[after] - vbp + drift(after, onset)
+        coupling, kick = np.polyfit(gate[after] - gate[fast_open], moved, 1)
+        last = np.flatnonzero(window("slow_fall"))[-1]
+        left = (pub[last] - vbp - kick - coupling * (gate[last] - gate[slow_open]))
+        onset = max(time[last] - time[slow_open] + left / bleed, 0.0)
+    drain = (slope("out_ramp", pub) + bleed) / slope("out_ramp", out)
+
+    # PUB's return after the fast rise closes the switch, to 1/e of its offset
+    offset = pub[fast_close] - vbp
+    after = np.flatnonzero((time > time[fast_close]) &
+                           (np.abs(pub - vbp) < abs(offset) / math.e))
+    settle = time[after[0]] - time[fast_close] if len(after) else float("nan")
+    figures = {"trip_gate": trip, "delay_open": delay_open, "release_gate": release_level,
+               "delay_close": delay_close, "coupling": coupling, "kick": kick,
+               "drain_coupling": drain, "bleed_onset": onset,
+               "bleed": bleed, "settle": settle, "vbp": vbp}
+    if not (0 < coupling < 1.2 and -0.5 < drain < 0.5 and abs(kick) < 0.2 and
+            delay_open >= 0 and
+            delay_close >= 0 and np.isfinite(settle)):
+        raise SpiceError(f"boost run out of range: {figures}")
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Passive parts read from the netlist
+# ------------------------------------------------------------------------------
+def resistance(runner, netlist_text, ends):
+    """DC resistance of copies of the buffer's rppd instances between two nets."""
+    body = spice.subcircuit(netlist_text, "tachy_buffer")
+    parts = [t for t in spice.devices(body, "rppd", [])
+             if {t[1].lower(), t[2].lower()} == {ends[0], ends[1]}]
+    if not parts:
+        raise SpiceError(f"no rppd between {ends[0]} and {ends[1]}")
+    deck = "VR ra 0 0.1\n" + copy_devices(parts, "R", {ends[0]: "ra", ends[1]: "0",
+                                                        "vss": "0"})
+    control = "op\nlet ohms = -0.1 / i(vr)\n" + echo(["ohms"])
+    return read_figures(runner.run("resistor", deck, control), ["ohms"])["ohms"]
+
+
+# ------------------------------------------------------------------------------
+# Pair and load devices at their operating points
+# ------------------------------------------------------------------------------
+def copy_devices(tokens_list, prefix, mapping):
+    """Instance lines renamed, their nets mapped, unmapped nets kept."""
+    lines = []
+    for tokens in tokens_list:
+        at = next(k for k, token in enumerate(tokens) if token.lower() in spice.MODELS)
+        nets = [mapping.get(token.lower(), token) for token in tokens[1:at]]
+        name = tokens[0][0] + prefix + tokens[0][1:]
+        lines.append(" ".join([name] + nets + tokens[at:]))
+    return "\n".join(lines)
+
+
+def devices(runner, netlist_text, operating, vdd, index):
+    """gm and current of one pair side and of one degenerated load side."""
+    body = spice.subcircuit(netlist_text, "tachy_buffer")
+    pair = spice.devices(body, "sg13_hv_pmos", ["gate", "inp"])
+    load = [t for t in spice.devices(body, "sg13_hv_nmos", [None, "nd"])
+            if {t[1].lower(), t[3].lower()} == {"nd", "nsa"}]
+    resistor = [t for t in spice.devices(body, "rppd", [])
+                if {t[1].lower(), t[2].lower()} == {"nsa", "vss"}]
+    if not pair or not load or len(resistor) != 1:
+        raise SpiceError(f"pair {len(pair)}, load {len(load)}, "
+                         f"degeneration {len(resistor)} instances found")
+    level = LEVELS[index]
+    point = operating[index]
+    deck = "\n".join([
+        f"VDD  vdd  0 {vdd}",
+        f"VT   tail 0 {point['tail']}",
+        f"VG   gp   0 {point['gate']}",
+        f"VI   inp  0 {level}",
+        copy_devices(pair, "P", {"gate": "gp", "inp": "inp", "ntail": "tail", "vdd": "vdd"}),
+        f"VND  nd   0 {point['nd']}",
+        "VMA  nd   nda 0",
+        "VMB  nd   ndb 0",
+        f"VNS  nsb  0 {point['nsa']}",
+        copy_devices(load, "A", {"nd": "nda", "nsa": "nsa", "vss": "0"}),
+        copy_devices(resistor, "A", {"nsa": "nsa", "vss": "0"}),
+        copy_devices(load, "B", {"nd": "ndb", "nsa": "nsb", "vss": "0"}),
+    ])
+    delta = 1e-3
+    control = f"""
+dc VI {level - delta} {level + delta * 1.5} {delta}
+let pair_current = i(vt)[1]
+let pair_gm = -(i(vt)[2] - i(vt)[0]) / {2 * delta}
+{echo(["pair_current", "pair_gm"])}
+dc VND {point['nd'] - delta} {point['nd'] + delta * 1.5} {delta}
+let load_current = i(vma)[1]
+let load_gm_degenerated = -(i(vma)[2] - i(vma)[0]) / {2 * delta}
+let load_gm = -(i(vmb)[2] - i(vmb)[0]) / {2 * delta}
+{echo(["load_current", "load_gm_degenerated", "load_gm"])}
+"""
+    names = ["pair_current", "pair_gm", "load_current", "load_gm_degenerated", "load_gm"]
+    values = read_figures(runner.run(f"devices_{index}", deck, control), names)
+    values = {name: abs(value) for name, value in values.items()}
+    values["pair_area"] = sum(spice.parameter(t, "w") * spice.parameter(t, "l") for t in pair)
+    values["load_area"] = sum(spice.parameter(t, "w") * spice.parameter(t, "l") for t in load)
+    values["resistor_area"] = (spice.parameter(resistor[0], "w") *
+                               spice.parameter(resistor[0], "l") *
+                               (1 + spice.parameter(resistor[0], "b")))
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Tree output at every code, and the buffer's DC transfer
+# ------------------------------------------------------------------------------
+def code_levels(runner):
+    """Tree output of every code held, and the delay of the 0 to 31 edge."""
+    shifters = f"""
+XLS0  d0 dn0 s0 sn0 vdd 0 tachy_levelshift
+XLS1  d1 dn1 s1 sn1 vdd 0 tachy_levelshift
+XLS2  d2 dn2 s2 sn2 vdd 0 tachy_levelshift
+XLS3  d3 dn3 s3 sn3 vdd 0 tachy_levelshift
+XLS4  d4 dn4 s4 sn4 vdd 0 tachy_levelshift
+XTREE {TAPS} s0 s1 s2 s3 s4 sn0 sn1 sn2 sn3 sn4 vin vdd 0 tachy_tree
+"""
+    # every code as an operating point, bits from the code parameter
+    held = "\n".join(
+        f"VC{bit}  cs{bit}  0  {{vddl * (floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)}))}}\n"
+        f"VCN{bit} csn{bit} 0  {{vddl * (1 - floor(code / {2 ** bit}) + 2 * floor(code / {2 ** (bit + 1)}))}}\n"
+        f"RD{bit}  cs{bit}  d{bit}  1k\n"
+        f"RDN{bit} csn{bit} dn{bit} 1k" for bit in range(5))
+    control = []
+    for code in range(32):
+        control += [f"alterparam code={code}", "reset", "op", f"let level_{code} = v(vin)",
+                    echo([f"level_{code}"])]
+    log = runner.run("codes", BIAS + STRING + ".param code=0\n" + held + shifters,
+                     "\n".join(control))
+    values = read_figures(log, [f"level_{code}" for code in range(32)])
+    levels = np.array([values[f"level_{code}"] for code in range(32)])
+
+    # the full-scale edge in time
+    body = BIAS + STRING + code_sources([(0, 0), (0.1, 31)]) + shifters
+    runner.run("select", body, "tran 0.1n 0.3u\nwrdata select.txt v(vin)")
+    table = read_table(runner.path("select.txt"), 1)
+    time, vin = table[:, 0], table[:, 1]
+    start, end = vin[0], vin[-1]
+    crossing = np.flatnonzero((time > 0.1e-6) & (vin > (start + end) / 2))
+    if not len(crossing) or end - start < 1.0:
+        raise SpiceError("the tree output did not make the 0 to 31 step")
+    return {"levels": levels, "select_delay": time[crossing[0]] - 0.1e-6}
+
+
+def transfer(runner):
+    """Unity-gain buffer output over its input, DC."""
+    body = BIAS + """
+VIN   inp   0     0.9
+XBUF  inp out out gate pub vbp db sw vdd vddo 0 tachy_buffer
+XBST  gate pub vbp vbpc vbnc db sw vdd 0 tachy_boost
+.include bench/line.sp
+XLINE out far tachy_line
+"""
+    runner.run("transfer", body, "dc VIN 0.15 1.6551 0.005\nwrdata transfer.txt v(far)")
+    return read_table(runner.path("transfer.txt"), 1)
+
+
+# ------------------------------------------------------------------------------
+# Output noise at mid-scale through string and tree
+# ------------------------------------------------------------------------------
+def noise(runner, code=15):
+    """Far-end noise density with one code held, each device's part kept."""
+    body = SOURCES + STRING.replace("1.6012", "dc 1.6012 ac 1") + """
+.include netlist/tachy_channel.sp
+.include bench/line.sp
+""" + "\n".join(
+        f"VD{bit} d{bit} 0 {{vddl * {(code >> bit) & 1}}}\n"
+        f"VDN{bit} dn{bit} 0 {{vddl * {1 - ((code >> bit) & 1)}}}" for bit in range(5)) + f"""
+XDUT  vdd vddo 0 ibias d0 d1 d2 d3 d4 dn0 dn1 dn2 dn3 dn4
++     {TAPS} out tachy_channel
+XLINE out far tachy_line
+"""
+    # a summary count of 1 keeps every device's density in the plot
+    control = """
+noise v(far) vrefh dec 20 10 100meg 1
+setplot noise1
+write noise.raw all
+"""
+    runner.run("noise", body, control)
+    names, _, values = read_raw(runner.path("noise.raw"))
+    return names, values
+
+
+# ------------------------------------------------------------------------------
+# Transistor rising step of the whole channel
+# ------------------------------------------------------------------------------
+def transistor_step(runner):
+    schedule = [(0, 0), (STEP_AT_US, 31)]
+    body = SOURCES + STRING + code_sources(schedule) + f"""
+.include netlist/tachy_channel.sp
+.include bench/line.sp
+XDUT  vdd vddo 0 ibias d0 d1 d2 d3 d4 dn0 dn1 dn2 dn3 dn4
++     {TAPS} out tachy_channel
+XLINE out far tachy_line
+"""
+    control = f"""
+save far out v(xdut.vin) v(xdut.gate) v(xdut.pub) v(xdut.sw) vddo#branch
+tran 5n {STEP_AT_US + STEP_HOLD_US}u
+wrdata step.txt v(xdut.vin) v(out) v(far) v(xdut.gate) v(xdut.pub) v(xdut.sw) i(vddo)
+"""
+    runner.run("step", body, control)
+    table = read_table(runner.path("step.txt"), 7)
+    table[:, 0] -= STEP_AT_US * 1e-6
+    table[:, 7] = -table[:, 7]
+    return table

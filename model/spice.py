@@ -1,0 +1,202 @@
+# ==============================================================================
+# spice.py  ngspice runs and netlist reading for the model
+# ==============================================================================
+import importlib.util
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim"}
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class SpiceError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Printed figures and tables
+# ------------------------------------------------------------------------------
+def read_figures(text, names):
+    """Values of the "name = number" lines of a log; every name must be there once."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise SpiceError(f"{name} printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise SpiceError(f"{name} = {value} is not a number")
+        if not np.isfinite(found[name]):
+            raise SpiceError(f"{name} = {value} is not finite")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SpiceError("not printed: " + ", ".join(missing))
+    return found
+
+
+def read_table(path, columns):
+    """Columns of a wrdata file: the scale and each vector, as (points, columns)."""
+    path = Path(path)
+    if not path.exists():
+        raise SpiceError(f"{path.name} was not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SpiceError(f"{path.name}: {error}")
+    # wrdata repeats the scale before every vector
+    if data.shape[1] != 2 * columns or data.shape[0] < 2:
+        raise SpiceError(f"{path.name}: {data.shape[1]} columns for {columns} vectors")
+    if not np.all(np.isfinite(data)):
+        raise SpiceError(f"{path.name}: values that are not finite")
+    return np.column_stack([data[:, 0]] + [data[:, 2 * k + 1] for k in range(columns)])
+
+
+def bench_module(name):
+    """A script of bench/ loaded as a module."""
+    location = ROOT / "bench" / f"{name}.py"
+    loaded = importlib.util.spec_from_file_location(f"bench_{name}", location)
+    module = importlib.util.module_from_spec(loaded)
+    loaded.loader.exec_module(module)
+    return module
+
+
+def read_raw(path):
+    """Names, kinds and values of an ngspice raw file, by the stress reader."""
+    stress = bench_module("stress")
+    try:
+        return stress.read_raw(path)
+    except (OSError, stress.RawError) as error:
+        raise SpiceError(str(error))
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+class Runner:
+    """Writes decks into one run folder and simulates them on one thread each."""
+
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        for path in (self.header, self.netlist):
+            if not path.exists():
+                raise SpiceError(f"{path} does not exist")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+        shutil.copy(pdk / "libs.tech/ngspice/.spiceinit", self.folder / ".spiceinit")
+        self.environment = dict(os.environ, PDK="ihp-sg13g2")
+
+    def run(self, name, body, control, timeout=1800):
+        """Simulates a deck and returns its log; an ngspice error fails."""
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(
+            f"* model block simulation {name}\n"
+            f".include {self.header}\n"
+            f".include {self.netlist}\n"
+            f"{resolve_includes(body)}\n"
+            ".control\n"
+            "set num_threads=1\n"
+            f"{control}\n"
+            ".endc\n"
+            ".end\n")
+        try:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
+                                    env=self.environment, capture_output=True,
+                                    text=True, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise SpiceError(f"{name}: ngspice timed out")
+        log = result.stdout + result.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        bad = [line for line in log.splitlines()
+               if re.search(r"\berror\b|timestep too small|singular matrix", line, re.I)
+               and "osdi" not in line.lower()]
+        if result.returncode != 0 or bad:
+            raise SpiceError(f"{name}: ngspice failed: " + (bad[0] if bad else log[-300:]))
+        return log
+
+    def path(self, name):
+        return self.folder / name
+
+
+def resolve_includes(text):
+    """Project-relative .include lines made absolute, nested files inlined."""
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"^\.include\s+(\S+)\s*$", line, re.I)
+        if match and not Path(match.group(1)).is_absolute():
+            lines.append(resolve_includes((ROOT / match.group(1)).read_text()))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Netlist reading
+# ------------------------------------------------------------------------------
+def subcircuit(text, name):
+    """Instance lines of one subcircuit, continuation lines joined, as token lists."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    body, inside = [], False
+    for line in joined:
+        tokens = line.split("$")[0].split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        if tokens[0].lower() == ".subckt":
+            inside = tokens[1].lower() == name.lower()
+            continue
+        if tokens[0].lower() == ".ends":
+            if inside:
+                return body
+            continue
+        if inside:
+            body.append(tokens)
+    raise SpiceError(f"no subcircuit {name}")
+
+
+def devices(body, model, nodes):
+    """Instances of a model whose first nodes match, None matching any node."""
+    found = []
+    for tokens in body:
+        if model.lower() not in [token.lower() for token in tokens]:
+            continue
+        at = [token.lower() for token in tokens].index(model.lower())
+        terminals = [token.lower() for token in tokens[1:at]]
+        if all(want is None or terminals[k] == want.lower()
+               for k, want in enumerate(nodes) if k < len(terminals)):
+            found.append(tokens)
+    return found
+
+
+def parameter(tokens, key):
+    """A size parameter of an instance, in metres."""
+    for token in tokens:
+        if token.lower().startswith(key + "="):
+            return number(token.split("=", 1)[1])
+    raise SpiceError(f"{tokens[0]} has no {key}")
+
+
+def number(text):
+    """A SPICE number with its scale suffix."""
+    scales = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+              "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
+                         text.strip().lower())
+    if not match:
+        raise SpiceError(f"{text} is not a number")
+    return float(match.group(1)) * scales.get(match.group(2) or "", 1.0)

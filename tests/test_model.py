@@ -1,0 +1,265 @@
+# ==============================================================================
+# test_model.py  measurement code of the error and settling model
+# ==============================================================================
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import accuracy, blocks, settling, spice  # noqa: E402
+from model.spice import SpiceError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "model"
+
+
+# ------------------------------------------------------------------------------
+# Settling time
+# ------------------------------------------------------------------------------
+def test_settle_time_of_an_exponential_rise():
+    tau = 1e-6
+    time = np.linspace(0, 20e-6, 20001)
+    signal = 0.2 + 1.4 * (1 - np.exp(-time / tau))
+    expected = tau * math.log(1.4 / 0.02)
+    assert settling.settle_time(time, signal, 1.6) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settle_time_of_a_fall_and_of_an_overshoot():
+    tau = 1e-6
+    time = np.linspace(0, 20e-6, 20001)
+    falling = 1.6 - 1.4 * (1 - np.exp(-time / tau))
+    assert settling.settle_time(time, falling, 0.2) == pytest.approx(
+        tau * math.log(1.4 / 0.02), rel=1e-3)
+    # an overshoot of 50 mV that decays counts until it is back inside the band
+    ringing = 1.6 + 0.05 * np.exp(-time / tau)
+    assert settling.settle_time(time, ringing, 1.6) == pytest.approx(
+        tau * math.log(0.05 / 0.02), rel=1e-3)
+
+
+def test_settle_time_ignores_time_before_the_edge():
+    time = np.linspace(-5e-6, 5e-6, 1001)
+    signal = np.where(time < 0, 0.2, 1.6)
+    assert settling.settle_time(time, signal, 1.6) == pytest.approx(0.0, abs=1e-8)
+
+
+@pytest.mark.parametrize("time, signal", [
+    (np.array([0.0, 1.0, 1.0, 2.0]), np.array([0.0, 1.0, 1.6, 1.6])),
+    (np.array([0.0, 1.0, 2.0]), np.array([0.0, np.nan, 1.6])),
+    (np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0])),
+    (np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0, 1.0])),
+])
+def test_settle_time_refuses_bad_or_unsettled_input(time, signal):
+    with pytest.raises(ValueError):
+        settling.settle_time(time, signal, 1.6)
+
+
+# ------------------------------------------------------------------------------
+# Error budget and linearity
+# ------------------------------------------------------------------------------
+def test_error_budget_picks_the_worst_code_in_either_order():
+    errors = np.array([1.0, -6.0, 2.0])
+    sigmas = np.array([1.0, 1.0, 2.0])
+    assert accuracy.error_budget(errors, sigmas) == (9.0, 1)
+    assert accuracy.error_budget(errors[::-1], sigmas[::-1]) == (9.0, 1)
+    assert accuracy.error_budget([2.0, 7.0], 1.0) == (10.0, 1)
+    assert accuracy.error_budget([7.0, 2.0], 1.0) == (10.0, 0)
+
+
+@pytest.mark.parametrize("errors, sigmas", [([], 1.0), ([1.0, np.nan], 1.0), ([1.0], -1.0)])
+def test_error_budget_refuses_missing_values(errors, sigmas):
+    with pytest.raises(SpiceError):
+        accuracy.error_budget(errors, sigmas)
+
+
+def test_linearity_of_one_shifted_level():
+    levels = accuracy.ideal(np.arange(32)).astype(float)
+    levels[10] += 0.5 * accuracy.LSB
+    record = accuracy.linearity(levels)
+    assert record["error_mv"][10] == pytest.approx(0.5 * accuracy.LSB * 1e3)
+    assert record["inl_lsb"][10] == pytest.approx(0.5)
+    assert record["dnl_lsb"][10] == pytest.approx(0.5)
+    assert record["dnl_lsb"][11] == pytest.approx(-0.5)
+    assert record["inl_lsb"][0] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("levels", [np.linspace(1.6, 0.2, 32), np.linspace(0.2, 1.6, 31)])
+def test_linearity_refuses_falling_or_short_records(levels):
+    with pytest.raises(SpiceError):
+        accuracy.linearity(levels)
+
+
+def test_far_levels_interpolate_the_transfer_and_refuse_a_short_sweep():
+    transfer = np.column_stack([np.linspace(0.1, 1.7, 17), np.linspace(0.1, 1.7, 17) + 0.003])
+    assert accuracy.far_levels(np.array([0.25, 1.55]), transfer) == pytest.approx(
+        [0.253, 1.553])
+    with pytest.raises(SpiceError):
+        accuracy.far_levels(np.array([0.05]), transfer)
+
+
+def test_offset_sigma_of_known_devices():
+    device = {"pair_area": 20e-12, "load_area": 40e-12, "resistor_area": 1e-9,
+              "pair_gm": 8e-6, "pair_current": 0.5e-6, "load_gm": 8e-6,
+              "load_gm_degenerated": 4e-6, "load_current": 0.5e-6}
+    mismatch = {"pmos_delvto": 4.5e-9, "pmos_factuo": 0.0, "nmos_delvto": 7e-9,
+                "nmos_factuo": 0.0}
+    saved = accuracy.RPPD_MISMATCH
+    accuracy.RPPD_MISMATCH = 0.0
+    try:
+        sigma = accuracy.offset_sigma(device, mismatch)
+    finally:
+        accuracy.RPPD_MISMATCH = saved
+    pair = 4.5e-3 / math.sqrt(20)
+    load = 7e-3 / math.sqrt(40) * 0.5
+    assert sigma == pytest.approx(math.sqrt(2 * pair ** 2 + 2 * load ** 2), rel=1e-9)
+
+
+def test_column_deviation_is_seeded_and_centred():
+    first = accuracy.column(2.0)
+    assert np.array_equal(first, accuracy.column(2.0))
+    assert first.size == 480 and abs(first.mean()) < 1e-12
+    assert np.std(first) == pytest.approx(2.0, rel=0.1)
+
+
+# ------------------------------------------------------------------------------
+# Noise contributions
+# ------------------------------------------------------------------------------
+def noise_plot(tree_gate_density=1e-8, negative=False):
+    frequency = np.array([10.0, 100.0, 1000.0])
+    names = ["frequency", "onoise_spectrum"]
+    columns = [frequency, np.full(3, 3e-8)]
+    for level in range(5):
+        for kind in "np":
+            names.append(f"onoise_n.xdut.xtree.x{kind}{level}_{15 >> level}.nsg13_hv_{kind}mos")
+            columns.append(np.full(3, tree_gate_density))
+    for segment in range(31):
+        names.append(f"onoise_n.xstr.xr{segment}.nr1")
+        columns.append(np.full(3, -1e-9 if negative and segment == 3 else 1e-9))
+    return names, np.column_stack(columns)
+
+
+def test_noise_parts_integrate_the_densities():
+    names, values = noise_plot()
+    parts = accuracy.noise_parts(names, values, 15)
+    assert parts["total"] == pytest.approx(3e-8 * math.sqrt(990))
+    assert parts["tree"] == pytest.approx(1e-8 * math.sqrt(10 * 990))
+    assert parts["string"] == pytest.approx(1e-9 * math.sqrt(31 * 990))
+
+
+@pytest.mark.parametrize("plot", [noise_plot(tree_gate_density=0.0),
+                                  noise_plot(negative=True)])
+def test_noise_parts_refuse_silent_gates_or_negative_noise(plot):
+    with pytest.raises(SpiceError):
+        accuracy.noise_parts(*plot, 15)
+
+
+# ------------------------------------------------------------------------------
+# Boost ramp reading
+# ------------------------------------------------------------------------------
+def ramp_table(trip=0.55, delay_open=60e-9, release=0.57, delay_close=40e-9,
+               coupling=0.6, drain=0.02, bleed=0.1e6, settle=5e-9, kick=0.02,
+               onset=0.5e-6):
+    """The boost run's schedule with a known detector, switch and PUB."""
+    gate_points, out_points, bounds = blocks.ramp_schedule(0.64)
+    step = 1e-9
+    time = np.arange(0, gate_points[-1][0] * 1e-6, step)
+    gate = np.interp(time, [t * 1e-6 for t, _ in gate_points], [v for _, v in gate_points])
+    out = np.interp(time, [t * 1e-6 for t, _ in out_points], [v for _, v in out_points])
+    vdd, vbp = 3.3, 2.6
+    switch = np.zeros(time.size)
+    pub = np.full(time.size, vbp)
+    opened, pending, since = False, None, 0.0
+    for k in range(1, time.size):
+        if pending is None:
+            if not opened and gate[k] < trip <= gate[k - 1]:
+                pending = time[k] + delay_open
+            elif opened and gate[k] > release >= gate[k - 1]:
+                pending = time[k] + delay_close
+        elif time[k] >= pending:
+            opened, pending, since = not opened, None, time[k]
+            if opened:
+                pub[k - 1] += kick
+        switch[k] = vdd if opened else 0.0
+        if opened:
+            drawn = bleed if time[k] - since >= onset else 0.0
+            pub[k] = (pub[k - 1] + coupling * (gate[k] - gate[k - 1]) +
+                      drain * (out[k] - out[k - 1]) - drawn * step)
+        else:
+            pub[k] = vbp + (pub[k - 1] - vbp) * math.exp(-step / settle)
+    table = np.column_stack([time, gate, pub, switch, out, np.full(time.size, vbp)])
+    return table, vdd, bounds
+
+
+def test_boost_figures_of_a_known_detector():
+    table, vdd, bounds = ramp_table()
+    figures = blocks.boost_figures(table, vdd, bounds)
+    assert figures["trip_gate"] == pytest.approx(0.55, abs=0.002)
+    assert figures["delay_open"] == pytest.approx(60e-9, abs=6e-9)
+    assert figures["release_gate"] == pytest.approx(0.57, abs=0.002)
+    assert figures["delay_close"] == pytest.approx(40e-9, abs=6e-9)
+    assert figures["coupling"] == pytest.approx(0.6, rel=0.02)
+    assert figures["drain_coupling"] == pytest.approx(0.02, abs=0.003)
+    assert figures["bleed"] == pytest.approx(0.1e6, rel=0.02)
+    assert figures["kick"] == pytest.approx(0.02, abs=0.002)
+    assert figures["bleed_onset"] == pytest.approx(0.5e-6, abs=0.05e-6)
+    assert figures["settle"] == pytest.approx(5e-9, abs=1.5e-9)
+
+
+def test_boost_figures_refuse_a_switch_that_never_opens():
+    table, vdd, bounds = ramp_table()
+    table[:, 3] = 0.0
+    with pytest.raises(SpiceError):
+        blocks.boost_figures(table, vdd, bounds)
+
+
+# ------------------------------------------------------------------------------
+# Logs, tables and netlists
+# ------------------------------------------------------------------------------
+def test_read_figures_of_a_log():
+    text = (CASES / "figures.log").read_text()
+    values = spice.read_figures(text, ["gate_0", "out_0", "pullup_0"])
+    assert values == {"gate_0": 0.638081, "out_0": 0.199955, "pullup_0": 7.3931e-06}
+
+
+@pytest.mark.parametrize("case, names", [
+    ("garbled.log", ["gate_0", "out_0"]),
+    ("twice.log", ["gate_0"]),
+    ("figures.log", ["gate_0", "tail_0"]),
+])
+def test_read_figures_refuses_garbled_repeated_or_missing_values(case, names):
+    with pytest.raises(SpiceError):
+        spice.read_figures((CASES / case).read_text(), names)
+
+
+def test_read_table_and_its_refusals(tmp_path):
+    table = spice.read_table(CASES / "table.txt", 2)
+    assert table.tolist() == [[0, 1, 5], [1e-6, 2, 6], [2e-6, 3, 7]]
+    with pytest.raises(SpiceError):
+        spice.read_table(CASES / "table.txt", 3)
+    with pytest.raises(SpiceError):
+        spice.read_table(tmp_path / "absent.txt", 1)
+
+
+def test_numbers_and_subcircuit_devices():
+    assert spice.number("15.16u") == pytest.approx(15.16e-6)
+    assert spice.number("100meg") == pytest.approx(1e8)
+    assert spice.number("4p") == pytest.approx(4e-12)
+    with pytest.raises(SpiceError):
+        spice.number("fast")
+    text = (ROOT / "netlist" / "tachy_buffer.sp").read_text()
+    body = spice.subcircuit(text, "tachy_buffer")
+    pair = spice.devices(body, "sg13_hv_pmos", ["gate", "inp"])
+    assert [tokens[0] for tokens in pair] == ["XMPB1", "XMPB2"]
+    with pytest.raises(SpiceError):
+        spice.subcircuit(text, "nokit_buffer")
+
+
+def test_string_sigma_peaks_at_mid_scale_and_is_zero_at_the_ends():
+    sigma = accuracy.string_sigma(60e-12)
+    per_segment = accuracy.RPPD_MISMATCH / math.sqrt(60e-12)
+    assert sigma[0] == 0 and sigma[31] == 0
+    assert sigma[15] == pytest.approx(accuracy.LSB * per_segment * math.sqrt(15 * 16 / 31))
+    assert sigma[15] == pytest.approx(sigma[16])
