@@ -10,7 +10,7 @@ CONFIGS       := $(filter-out %.limits.toml,$(CONFIGS))
 
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all setup codes sequence layout boost-off model-figures logic flow test unit signoff \
+.PHONY: all setup codes sequence layout boost-off stress-table model-figures logic flow test unit signoff \
         crossings clean
 
 all: codes
@@ -53,6 +53,13 @@ boost-off: setup codes
 sequence: setup codes
 	signoff sim signoff/channel.toml sequence --corner tt --schematic
 	$(PYTHON) doc/plot_sequence.py build/signoff/channel.sim.sequence doc/sequence_tt.png
+
+# every MOS's worst terminal voltages at the two 3.6 V corners, schematic, into doc/stress.csv
+stress-table: setup codes
+	signoff sim signoff/channel.toml sequence --schematic --samples 0 --corner ff_hot,fs_hot \
+	  -j $(CORES) --out build/stress
+	$(PYTHON) doc/stress_table.py build/stress/spec/sequence/ff_hot \
+	  build/stress/spec/sequence/fs_hot doc/stress.csv
 
 # model figures from the last run of bench model at every corner, in build/model
 model-figures: setup

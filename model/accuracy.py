@@ -135,7 +135,10 @@ GENERATOR = re.compile(r"_(flicker|ibd|ibs|idid|ididedge|igd|igig|igs|rbulk|rdra
 def noise_parts(names, values, code):
     """Integrated far-end noise, in V rms, of the whole channel, the tree and the string.
 
-    Each device's density is kept whole (its generators are summed by ngspice).
+    The figure is an estimate: .noise linearises the channel with one code held,
+    and ngspice has no periodic noise analysis, so noise folded by the clocked latch
+    and the shifters' edges is not in it. Each device's density is kept whole (its
+    generators are summed by ngspice).
     The conducting gates of the tree for the code and the string's resistors must
     each give positive noise, and no density may be negative.
     """
