@@ -220,3 +220,28 @@ These failures were met while drawing buffer and boost (layout/draw.py) and were
 - The script draws a via only where a wire's corner lies inside a pin of the same net, so a missed
   corner leaves an open that only LVS finds. The planted layout fault (a dropped gate wire of the
   input pair) is caught by LVS.
+
+11 The bleed's bottom node falls below VSS in the drawn boost
+=============================================================
+
+On the extracted core the sequence bench gave stress_excess_v of 0.110 to 0.136 V over the five
+corners, against 0.048 to 0.053 V on the schematic. The worst net was nb6, between XMBL6 and the
+bleed switch XMBLS, which fell 0.11 to 0.14 V below VSS whenever SW fell at the end of a boost. The
+extracted netlist coupled SW to nb6 by 1.08 fF. SW's second Metal2 riser ran 0.9 um beside nb6's
+riser for 11 um, its Metal3 jog lay 0.3 um from nb6's Metal3 trace, and the gate bar of XMBLS lay
+0.3 um from its drain bar. The minimum XMBLS cannot hold nb6 against that charge during SW's fall
+of about 5 ns, and once the switch is off the node keeps it.
+
+SW now reaches XMBLS from the inverter's riser through a Metal2 stub below the device, whose gate bar
+was turned to the source side, and its jog to XMSW lies above the bleed rows. That left 0.27 fF,
+mostly where the inverter's riser crosses nb6's trace, and gave 0.047 V at tt and 0.050 V at ss_cold
+with nb6 still the lowest net. A gate capacitor from nb6 to VSS (XMBLC, 2 um by 2 um, 7 fF at 0 V)
+takes another third off the dip. The jog's move also halved the coupling from SW to PUB (1.20 to
+0.62 fF).
+
+The sequence bench on the extracted core (signoff sim, sequence, the five corners, no mismatch) now
+gives stress_excess_v of 0.046 to 0.053 V, set by the code inputs and the select lines as on the
+schematic, with nb6 no lower than -0.033 V. The step bench at tt and sf_cold gives rise_us of 3.07
+and 3.81 us (was 3.12 and 3.88), overshoot_mv of 46 and 36 (was 53 and 42) and switch_ns of 125 and
+201 (unchanged), and the wake and hold benches at tt and ff_hot are unchanged. The boost's own
+configuration passes DRC and LVS, with a detector trip of 64 to 92 mV.

@@ -425,14 +425,15 @@ NA, NB, NC, PA = 4.0, 17.0, 21.0, 27.5
 
 BOOST_DEVICES = [
     # name     pcell     drain   gate    source  size                              place           options
-    # detector copy between dummies, cascode, inverter and bleed switch NMOS
+    # detector copy between dummies, cascode, inverter, bleed switch and bleed capacitor
     ("DAL",    "nmosHV", "VSS",  "VSS",  "VSS",  STAGE,                            (2.00,  NA)),
     ("XMD",    "nmosHV", "nd",   "GATE", "VSS",  mos_size("16u", "2u", 2),         (5.68,  NA)),
     ("DAR",    "nmosHV", "VSS",  "VSS",  "VSS",  STAGE,                            (11.74, NA), {"tie": "right"}),
     ("XMDC",   "nmosHV", "DET",  "VBNC", "nd",   mos_size("2u", "0.45u"),          (17.00, 10.0), DOWN),
     ("XMI1N",  "nmosHV", "DB",   "DET",  "VSS",  mos_size("1u", "0.45u"),          (20.00, NA)),
     ("XMI2N",  "nmosHV", "SW",   "DB",   "VSS",  mos_size("0.5u", "0.45u"),        (22.20, NA)),
-    ("XMBLS",  "nmosHV", "nb6",  "SW",   "VSS",  mos_size("0.3u", "0.45u"),        (24.40, NA)),
+    ("XMBLS",  "nmosHV", "nb6",  "SW",   "VSS",  mos_size("0.3u", "0.45u"),        (24.40, NA),    {"gate_side": "bottom"}),
+    ("XMBLC",  "nmosHV", "VSS",  "nb6",  "VSS",  mos_size("2u", "2u"),             (27.20, NA)),
 
     # PUB bleed, a chain over two rows
     ("XMBL1",  "nmosHV", "PUB",  "VBNC", "nb1",  BLEED,                            (2.00,  NB)),
@@ -466,12 +467,12 @@ BOOST_CAPACITORS = [
 
 BOOST_NETS = {
     "VSS": [
-        ("M1", (1.6, "XMD.S"), (25.3, "XMD.S")),
+        ("M1", (1.6, "XMD.S"), (30.8, "XMD.S"), (30.8, "XMBLC.D"), "XMBLC.D"),
         ("M1", (3.0, "TAPS"), (3.0, "XMD.S")),
         ("M1", (8.0, "TAPS"), (8.0, "XMD.S")),
         ("M1", (13.0, "TAPS"), (13.0, "XMD.S")),
         ("M1", (21.0, "TAPS"), (21.0, "XMD.S")),
-        ("M1", (25.0, "TAPS"), (25.0, "XMD.S")),
+        ("M1", (26.0, "TAPS"), (26.0, "XMD.S")),
     ],
     "VDD": [
         ("M1", (1.6, "NB"), (1.6, "XMS1.S")),
@@ -496,10 +497,11 @@ BOOST_NETS = {
         ("M1", (21.0, "XMI1P.D"), (21.65, "XMI1P.D"), (21.65, "XMI2P.G"), (22.75, "XMI2P.G")),
         ("M2", (21.65, 5.9), (21.65, "XMI1P.D")),
     ],
+    # SW is kept clear of nb6, because its fall would take the floating node below VSS
     "SW": [
-        ("M2", (23.0, "XMI2N.D"), (23.0, "XMI2P.D")),
-        ("M2", (24.965, "XMBLS.G"), (24.965, "XMSW.G")),
-        ("M3", (23.0, 17.0), (24.965, 17.0)),
+        ("M2", "XMBLS.G", (23.0, "XMBLS.G"), (23.0, "XMI2N.D"), (23.0, "XMI2P.D")),
+        ("M2", (24.965, 24.0), (24.965, "XMSW.G")),
+        ("M3", (23.0, 24.0), (24.965, 24.0)),
     ],
     "VBNC": [
         ("M1", "XMDC.G", (16.0, "XMDC.G")),
@@ -514,6 +516,7 @@ BOOST_NETS = {
     "nb5": [("M1", "XMBL5.S", (13.18, "XMBL5.S"), (13.18, "XMBL6.D"), "XMBL6.D")],
     "nb6": [
         ("M1", "XMBLS.D", (26.3, "XMBLS.D")),
+        ("M1", "XMBLC.G", (26.3, "XMBLC.G")),
         ("M2", (26.3, "XMBLS.D"), (26.3, 16.3)),
         ("M3", (26.3, 16.3), (12.2, 16.3)),
         ("M2", (12.2, 16.3), (12.2, "XMBL6.S")),
@@ -547,7 +550,7 @@ BOOST_LABELS = [
     ("VBPC", "XMSC.G",  "M1"),
     ("VBNC", "XMDC.G",  "M1"),
     ("DB",   (21.65, 12.0), "M2"),
-    ("SW",   (24.0, 17.0)),
+    ("SW",   (24.0, 24.0)),
     ("VDD",  "NB",      "M1"),
     ("VSS",  "TAPS",    "M1"),
 ]

@@ -32,5 +32,6 @@ XMBL4 nb3   VBNC  nb4   VSS  sg13_hv_nmos w=0.3u l=10u   ng=1  $ same unit
 XMBL5 nb4   VBNC  nb5   VSS  sg13_hv_nmos w=0.3u l=10u   ng=1  $ same unit
 XMBL6 nb5   VBNC  nb6   VSS  sg13_hv_nmos w=0.3u l=10u   ng=1  $ same unit
 XMBLS nb6   SW    VSS   VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1  $ minimum, off at idle so no idle current
+XMBLC VSS   nb6   VSS   VSS  sg13_hv_nmos w=2u   l=2u    ng=1  $ 7 fF at 0 V takes a third off nb6's dip when SW falls
 
 .ends tachy_boost
