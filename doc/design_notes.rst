@@ -245,3 +245,41 @@ schematic, with nb6 no lower than -0.033 V. The step bench at tt and sf_cold giv
 and 3.81 us (was 3.12 and 3.88), overshoot_mv of 46 and 36 (was 53 and 42) and switch_ns of 125 and
 201 (unchanged), and the wake and hold benches at tt and ff_hot are unchanged. The boost's own
 configuration passes DRC and LVS, with a detector trip of 64 to 92 mV.
+
+12 The model's first rise was too fast
+======================================
+
+The model's rising settling time must agree with the transistor step within 15% at every corner
+(model_agreement). Its node equations take the first stage, the second stage and the pull-up as DC
+tables of the extracted buffer, the capacitances from an AC run, and the boost from a run in which
+GATE is forced down and back up (bench model). The attempts are given in the following table, each
+from one run of the model bench at the corners named (extracted buffer and boost).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Attempt
+     - Result
+     - Outcome
+   * - 1: switch opens and closes at the GATE levels where SW crossed mid-supply in one ramp,
+       PUB follows GATE by the coupling ratio less the bleed from the moment the switch opens
+     - 5.2% at tt, 3.9% at ff_hot, 4.8% at fs_hot, 25.0% at ss_cold, 16.7% at sf_cold, the model
+       fast. The onset at sf_cold came late and the release early
+     - Trip level and delay taken apart
+   * - 2: trip and release levels with their delays, each from a slow and a fast ramp
+     - 38.1% at tt, 23.9% at ss_cold, 19.4% at sf_cold, the model fast. PUB ran 15 to 18 mV
+       below the transistors' through the slew, so the pull-up was too strong
+     - PUB examined in the forced run and in the step
+   * - 3: the switch's edge kicks PUB up by 23 to 26 mV as it opens, and the bleed draws on
+       PUB only once its six-device stack, charged up while the switch was closed, has run down
+       (0.8 to 1 us after the opening)
+     - 0.0 to 1.1% at all five corners
+     - Kept
+
+The cause lay in the boost, not in the model's form. While the switch is closed, the bleed's inner
+nodes charge up through the long devices to about 1.6 V, so after the switch opens the first
+device's source sits above its gate and no current leaves PUB until the stack has discharged. In
+the forced run the stack had been discharged by an earlier opening 2 us before, so the bleed acted
+at once. The forced run now rests 8 us before the opening that sets the coupling and the kick, and
+the bleed's onset is taken from the first opening, which follows the operating point as a step from code 0 does.
