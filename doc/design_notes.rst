@@ -282,4 +282,5 @@ nodes charge up through the long devices to about 1.6 V, so after the switch ope
 device's source sits above its gate and no current leaves PUB until the stack has discharged. In
 the forced run the stack had been discharged by an earlier opening 2 us before, so the bleed acted
 at once. The forced run now rests 8 us before the opening that sets the coupling and the kick, and
-the bleed's onset is taken from the first opening, which follows the operating point as a step from code 0 does.
+the bleed's onset is taken from the first opening, which follows the operating point as a step
+from code 0 does.
