@@ -11,7 +11,7 @@ CONFIGS       := $(filter-out %.limits.toml,$(CONFIGS))
 
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all setup codes sequence layout boost-off test unit signoff crossings clean
+.PHONY: all setup codes latch sequence layout boost-off test unit signoff crossings clean
 
 all: codes
 
@@ -25,6 +25,10 @@ setup:
 # code sources of the benches
 codes:
 	$(PYTHON) bench/codes.py
+
+# line latch synthesised onto the kit's standard cells, as SPICE for the sequence bench
+latch:
+	$(PYTHON) netlist/latch_cells.py build/latch/tachy_latch.sp
 
 # GDS of the drawn buffer and boost, and their picture
 layout:
@@ -47,12 +51,12 @@ boost-off: setup codes
 	$(PYTHON) bench/boost_off.py build/boost-off/on build/boost-off/off doc/boost.csv
 
 # whole channel through the code sequence at typical, schematic, with its plot
-sequence: setup codes
+sequence: setup codes latch
 	signoff sim signoff/channel.toml sequence --corner tt --schematic
 	$(PYTHON) doc/plot_sequence.py build/signoff/channel.sim.sequence doc/sequence_tt.png
 
 # every configuration in signoff/, whole, and the tests of the measurement code
-test: setup codes layout unit signoff
+test: setup codes latch layout unit signoff
 
 unit: setup
 	$(PYTHON) -m pytest -q tests

@@ -1,14 +1,18 @@
 * code sequence through the whole channel from power-up
 * ==============================================================================
-* sequence.sp  twelve line times after a supply ramp, far end
+* sequence.sp  twelve line times through the latch after a supply ramp
 * ==============================================================================
 .include bench/rig.sp
 
 * supplies and reference ramp up together in 5 us
 VDD   vdd   0     pwl(0 0 5u {vdd})
 VDDO  vddo  0     pwl(0 0 5u {vdd})
+VDDL  vddl  0     pwl(0 0 5u {vddl})
 IREF  ib    0     pwl(0 0 5u 1u)
 
+* line latch on VDDL, its outputs on the level shifters
+XLATCH clk rst_n sel load din0 din1 din2 din3 din4 d0 d1 d2 d3 d4 dn0 dn1 dn2 dn3 dn4
++      vddl 0 tachy_latch
 .include bench/sequence_codes.sp
 
 * input load of the other 479 channels on the used taps

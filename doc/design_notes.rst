@@ -220,3 +220,20 @@ These failures were met while drawing buffer and boost (layout/draw.py) and were
 - The script draws a via only where a wire's corner lies inside a pin of the same net, so a missed
   corner leaves an open that only LVS finds. The planted layout fault (a dropped gate wire of the
   input pair) is caught by LVS.
+
+11 The latch's edges kick the shifters' core nodes
+==================================================
+
+The sequence bench drives the level shifters from the line latch, synthesised onto the kit's
+standard cells by netlist/latch_cells.py, in place of PWL sources through 1 kOhm. The far end
+settles as before at every corner (missed_steps 0, worst_settle_mv 0.0006 or less), but
+stress_excess_v rose from 0.051 V to 0.100 V at tt and to 0.120 V at ff_hot (schematic). Each time
+D falls, the shifter's core node QN is taken to -0.098 V at tt and -0.118 V at ff_hot. DN comes
+from the flip-flop's Q_N, one inverter ahead of Q, so DN rises about 30 ps before D falls. Its charge
+through the compensation capacitor XC1 then lands while the pull-down still holds QN, and the kick
+of the falling D is left uncancelled.
+
+DN from an inverter after Q was tried at tt. It lags D instead, and the rising D took Q to -0.18 V,
+so the generator now requires every DN to be the Q_N of its own flip-flop. The kick stays open under
+the device_stress row (signoff/pending), since the compensation of the shifter was sized for
+simultaneous edges.

@@ -66,3 +66,12 @@ def test_no_supply_fails(tmp_path):
     write_binary(tmp_path / "e.raw", ["time", "v(xdut.gate)"], [[0, 0.5]])
     with pytest.raises(stress.RawError):
         stress.stress(tmp_path / "e.raw")
+
+
+def test_latch_nets_are_not_the_channel(tmp_path):
+    # the latch runs on VDDL, so its nets and device nodes bound no hv device
+    names = ["time", "v(vdd)", "v(d0)", "v(dn0)", "v(vddl)", "v(clk)", "v(din0)",
+             "v(xlatch.xc11.net5)", "v(n.xlatch.xc11.xn14.nsg13_lv_nmos#di)"]
+    rows = [[0, 3.3, 1.2, -0.05, 1.2, 9.0, -9.0, 9.0, -9.0]]
+    write_binary(tmp_path / "f.raw", names, rows)
+    assert stress.stress(tmp_path / "f.raw")[0] == pytest.approx(3.35)   # 3.3 V over DN0 at -0.05 V
