@@ -10,8 +10,8 @@ CONFIGS       := $(filter-out %.limits.toml,$(CONFIGS))
 
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all setup codes sequence layout boost-off stress-table model-figures logic flow test unit signoff \
-        crossings clean
+.PHONY: all setup codes latch sequence layout boost-off stress-table model-figures logic flow test \
+        unit signoff crossings clean
 
 all: codes
 
@@ -27,6 +27,10 @@ setup:
 # code sources of the benches
 codes:
 	$(PYTHON) bench/codes.py
+
+# line latch synthesised onto the kit's standard cells, as SPICE for the sequence bench
+latch:
+	$(PYTHON) netlist/latch_cells.py build/latch/tachy_latch.sp
 
 # GDS of the drawn buffer and boost, and their picture
 layout:
@@ -50,12 +54,12 @@ boost-off: setup codes
 	$(PYTHON) doc/plot_steps.py $(CORNERS) build/boost-off/on build/boost-off/off doc/step_corners.png
 
 # whole channel through the code sequence at typical, schematic, with its plot
-sequence: setup codes
+sequence: setup codes latch
 	signoff sim signoff/channel.toml sequence --corner tt --schematic
 	$(PYTHON) doc/plot_sequence.py build/signoff/channel.sim.sequence doc/sequence_tt.png
 
 # every MOS's worst terminal voltages at the two 3.6 V corners, schematic, into doc/stress.csv
-stress-table: setup codes
+stress-table: setup codes latch
 	signoff sim signoff/channel.toml sequence --schematic --samples 0 --corner ff_hot,fs_hot \
 	  -j $(CORES) --out build/stress
 	$(PYTHON) doc/stress_table.py build/stress/spec/sequence/ff_hot \
@@ -73,7 +77,7 @@ flow:
 	signoff sim signoff/channel.toml flow --corner tt --out build/sim-flow
 
 # every configuration in signoff/, whole, and the tests of the measurement code
-test: setup codes layout unit signoff
+test: setup codes latch layout unit signoff
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
