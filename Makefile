@@ -25,12 +25,18 @@ setup:
 	if [ -n "$$missing" ]; then $(PYTHON) -m pip install --quiet -r requirements.txt; fi
 
 # code sources of the benches
-codes:
+# Real file targets, so that a second make running beside the first leaves them alone.
+CODE_FILES := $(wildcard bench/*_codes.sp)
+codes: $(CODE_FILES)
+
+$(CODE_FILES) &: bench/codes.py
 	$(PYTHON) bench/codes.py
 
 # line latch synthesised onto the kit's standard cells, as SPICE for the sequence bench
-latch:
-	$(PYTHON) netlist/latch_cells.py build/latch/tachy_latch.sp
+latch: build/latch/tachy_latch.sp
+
+build/latch/tachy_latch.sp: rtl/tachy_latch.sv netlist/latch_cells.py
+	$(PYTHON) netlist/latch_cells.py $@
 
 # GDS of the drawn buffer and boost, and their picture
 layout:

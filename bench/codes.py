@@ -26,7 +26,7 @@ SCHEDULES = {
 LATCHED = {"sequence"}
 
 # code bus
-CLOCK_US = 0.02        # 50 MHz
+CLOCK_US = 0.05        # 20 MHz, the period the flow times the latch at
 RESET_US = 6           # RST_N released 1 us after the supply ramp
 
 # Clock edges of one load, in periods from the line boundary: (edge, DIN, SEL, LOAD).

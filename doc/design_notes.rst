@@ -298,6 +298,12 @@ through the compensation capacitor XC1 then lands while the pull-down still hold
 of the falling D is left uncancelled.
 
 DN from an inverter after Q was tried at tt. It lags D instead, and the rising D took Q to -0.18 V,
-so the generator now requires every DN to be the Q_N of its own flip-flop. The kick stays open under
-the device_stress row (signoff/pending), since the compensation of the shifter was sized for
-simultaneous edges.
+so the generator now requires every DN to be the Q_N of its own flip-flop. A 20 kOhm rppd in series
+with each shifter input, to slow both edges well past the 30 ps skew, was tried next on a 130 us
+part of the sequence at ff_hot. It made things worse (QN at -0.129 V, Q at -0.117 V), because the
+compensating capacitor still acted while the pull-down held the node. The fix is a PMOS gate
+capacitor from each core node to VDD (2u/1.5u), fully inverted near VSS, which takes up the kick.
+On the same part of the sequence QN fell to -0.056 V (3u/2u gave -0.033 V), and each core node's
+rise grew from 4.2 to 7.2 ns (10 to 90%). One `signoff sim` of the sequence and select benches at
+all five corners (schematic) then gave stress_excess_v of 0.056 to 0.071 V, missed_steps 0 and
+wrong_codes 0, also with VDD at 3.6 V and VDDL at 1.08 V.

@@ -18,8 +18,15 @@ XP2   Q      QN     VDD    VDD    sg13_hv_pmos w=0.3u l=2u    ng=1  $ as XP1
 XC1   QN     DN     QN     VSS    sg13_hv_nmos w=4u   l=0.45u ng=1  $ core node 40 mV below VSS at most
 XC2   Q      D      Q      VSS    sg13_hv_nmos w=4u   l=0.45u ng=1  $ as XC1
 
+* core node capacitors
+* The latch's Q_N leads its Q by about 30 ps, so the compensation above lands while the
+* core node is still held and the tail of the falling input kicks it once released. A
+* PMOS gate to VDD, fully inverted near VSS, takes up that kick.
+XCQN  VDD    QN     VDD    VDD    sg13_hv_pmos w=2u   l=1.5u  ng=1  $ QN 56 mV below VSS at ff_hot, was 117 mV
+XCQ   VDD    Q      VDD    VDD    sg13_hv_pmos w=2u   l=1.5u  ng=1  $ as XCQN
+
 * output chains
-* A core node falls in 0.2 ns but rises through its weak load in about 2 ns. Each
+* A core node falls in 0.2 ns but rises through its weak load in about 7 ns. Each
 * chain passes the fall of its core node through a starved pull-up into a capacitor,
 * which copies that slow rise, so S and SN switch within 0.4 to 0.6 ns of each other.
 * The lead is kept on the make side, because a node released first is kicked below

@@ -33,7 +33,8 @@ def test_one_sample_and_one_load_per_line():
     changes = codes.latch_changes(SCHEDULE)
     edges = rising_edges(changes["clk"])
     for boundary, code in SCHEDULE[1:]:
-        burst = [edge for edge in edges if abs(edge - boundary) < 0.1]
+        burst = [edge for edge in edges
+                 if abs(edge - boundary) < (len(codes.BURST) + 0.5) * codes.CLOCK_US]
         sampled = [edge for edge in burst if level(changes["sel"], edge)]
         loaded = [edge for edge in burst if level(changes["load"], edge)]
         assert len(sampled) == 1 and code_at(changes, sampled[0]) == code
