@@ -13,6 +13,7 @@ SOURCE_OHMS = "1k"
 
 # schedule: (time in us, code)
 SCHEDULES = {
+    "idle":     [(0, 15)],
     "step":     [(0, 0), (5, 31), (50, 0)],
     "hold":     [(0, 0), (5, 31), (50, 0), (95, 15)],
     "startup":  [(0, 0), (60, 31)],

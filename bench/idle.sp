@@ -10,16 +10,7 @@ VDDO  vddo  0     {vdd}
 IREF  ib    0     1u
 
 * code 15 held
-VC0   cs0   0     {vddl}
-VC1   cs1   0     {vddl}
-VC2   cs2   0     {vddl}
-VC3   cs3   0     {vddl}
-VC4   cs4   0     0
-VCN0  csn0  0     0
-VCN1  csn1  0     0
-VCN2  csn2  0     0
-VCN3  csn3  0     0
-VCN4  csn4  0     {vddl}
+.include bench/idle_codes.sp
 
 .control
 save far vdd#branch vddo#branch

@@ -118,15 +118,29 @@ class Runner:
             raise SpiceError(f"{name}: ngspice timed out")
         log = result.stdout + result.stderr
         (self.folder / f"{name}.log").write_text(log)
-        bad = [line for line in log.splitlines()
-               if re.search(r"\berror\b|timestep too small|singular matrix", line, re.I)
-               and "osdi" not in line.lower()]
+        bad = failures(log)
         if result.returncode != 0 or bad:
             raise SpiceError(f"{name}: ngspice failed: " + (bad[0] if bad else log[-300:]))
         return log
 
     def path(self, name):
         return self.folder / name
+
+
+def failures(log):
+    """Lines of an ngspice log that void its run.
+
+    A singular matrix at the first operating point is let pass only where gmin or
+    source stepping then completed; an operating point that fell back on a transient
+    leaves the shifters' latches undecided, so it fails.
+    """
+    lines = log.splitlines()
+    bad = [line for line in lines if re.search(r"\berror\b|timestep too small", line, re.I)
+           and "osdi" not in line.lower()]
+    bad += [line for line in lines if re.search(r"transient op", line, re.I)]
+    if not re.search(r"stepping completed", log, re.I):
+        bad += [line for line in lines if re.search(r"singular matrix", line, re.I)]
+    return bad
 
 
 def resolve_includes(text):

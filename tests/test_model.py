@@ -263,3 +263,14 @@ def test_string_sigma_peaks_at_mid_scale_and_is_zero_at_the_ends():
     assert sigma[0] == 0 and sigma[31] == 0
     assert sigma[15] == pytest.approx(accuracy.LSB * per_segment * math.sqrt(15 * 16 / 31))
     assert sigma[15] == pytest.approx(sigma[16])
+
+
+def test_log_failures_let_a_recovered_operating_point_pass():
+    recovered = ("Warning: singular matrix:  check node xbuf.nz\n"
+                 "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert spice.failures(recovered) == []
+    assert spice.failures("Warning: singular matrix:  check node xbuf.nz\n")
+    assert spice.failures("Error: no such vector far\n")
+    assert spice.failures("doAnalyses: TRAN:  Timestep too small\n")
+    assert spice.failures(recovered + "Note: Transient op started\n")
+    assert spice.failures("Error opening osdi lib nokit.osdi\n") == []
