@@ -6,7 +6,7 @@ Each failure met in the design is kept here with its cause and fix. A note is al
 attempt at a missed limit.
 
 1 GATE floor during the boost
-============================
+=============================
 
 An early scratch run of bias, buffer and boost at tt had GATE stop near 0.41 V during upward slew,
 and this note first put that floor down to the load's 100 kOhm degeneration. The first cut's step
@@ -283,7 +283,8 @@ device's source sits above its gate and no current leaves PUB until the stack ha
 the forced run the stack had been discharged by an earlier opening 2 us before, so the bleed acted
 at once. The forced run now rests 8 us before the opening that sets the coupling and the kick, and
 the bleed's onset is taken from the first opening, which follows the operating point as a step
-from code 0 does.
+from code 0 does. Once SW was routed clear of the bleed (note 11), its coupling to PUB halved
+and the kick fell to 13 to 15 mV, and the model still agrees within 1.4% at every corner.
 
 13 The latch's edges kick the shifters' core nodes
 ==================================================

@@ -77,17 +77,21 @@ def plot_rise(found, target):
 
 def plot_linearity(found, target):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 4.4), dpi=100, sharex=True)
+    worst_inl = 0.0
     for colour, (corner, record) in zip(COLOURS, found.items()):
         line = record["linearity"]
+        sigma = np.hypot(line["offset_sigma_mv"], line["string_sigma_mv"])
         top.plot(line["code"], line["error_mv"], marker=".", color=colour,
                  linewidth=0.8, label=corner)
-        bottom.plot(line["code"], line["inl_lsb"], marker=".", color=colour,
-                    linewidth=0.8)
-        bottom.plot(line["code"], line["dnl_lsb"], color=colour, linewidth=0.6,
-                    linestyle=":")
+        bottom.plot(line["code"], np.abs(line["error_mv"]) + 3 * sigma, marker=".",
+                    color=colour, linewidth=0.8)
+        worst_inl = max(worst_inl, np.max(np.abs(line["inl_lsb"])),
+                        np.max(np.abs(line["dnl_lsb"])))
+    bottom.axhline(22.6, color="0.5", linewidth=0.8, linestyle="--")
+    bottom.set_ylim(0, 25)
     top.set_ylabel("error from ideal (mV)")
-    bottom.set_ylabel("INL, DNL dotted (LSB)")
-    bottom.set_xlabel("code")
+    bottom.set_ylabel("|error| + 3 sigma (mV)")
+    bottom.set_xlabel(f"code (INL and DNL within {worst_inl:.4f} LSB, limit dashed)")
     top.legend(fontsize=7, ncol=5)
     top.set_title(f"Far-end levels of all codes, model from the block runs of bench model "
                   f"({source(found)} buffer and boost)", fontsize=9)
