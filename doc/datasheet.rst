@@ -285,7 +285,9 @@ Offset sigma and quiescent current are judged at tt only. The model's offset sig
 1.63 mV at tt against 1.49 mV from the 50 fixed-seed mismatch samples of the offset
 bench. The model counts the kit's threshold and current-factor coefficients of each side of the
 pair and of the degenerated load, and the rppd sheet mismatch of the degeneration, and it leaves
-out the second stage and the mirror's output conductance.
+out the second stage and the mirror's output conductance. The rppd term reads the kit's 1.5% sheet
+mismatch as a Pelgrom coefficient in percent micrometres, which is an estimate, and it adds under
+0.05 mV. The same term sets the string's tap sigma in section 7.
 
 5 Boost
 =======
@@ -358,8 +360,9 @@ below.
 
 .. image:: model_rise.png
 
-The far-end level of all 32 codes against its ideal value, with INL and DNL (model, bench model),
-is shown below. The records are build/model/CORNER/linearity.csv.
+The far-end error of all 32 codes from the ideal level, and each code's error plus three sigmas
+against the 22.6 mV limit (model, bench model), are shown below. The records, with INL and DNL, are
+build/model/CORNER/linearity.csv.
 
 .. image:: linearity.png
 
@@ -410,9 +413,10 @@ model bench of the sign-off run.
 
 The noise figure is an estimate. It comes from .noise of the whole channel with code 15 held,
 integrated at the far end from 10 Hz to 100 MHz. ngspice has no periodic noise analysis, so noise
-that the latch's clock or the shifters' edges fold into the band is not in it. The conducting
-gates of the tree give 7.1 to 12.0 uV rms and the string's 31 rppd segments 5.3 to 7.9 uV rms,
-each positive, and no device gives negative noise.
+that the latch's clock or the shifters' edges fold into the band is not in it. The tree gives 7.1
+to 12.0 uV rms, nearly all of it from the ten conducting gates of the held code, and the string's
+31 rppd segments give 5.3 to 7.9 uV rms. The model checks that each conducting gate and each
+segment gives positive noise and that no device gives negative noise.
 
 8 Device stress
 ===============
@@ -440,7 +444,7 @@ stress-table, schematic, doc/stress.csv).
      - 124
      - 43
      - 3.55 V (ff_hot)
-     - gate to drain of the conducting gates; drain to source stays under 1.0 V
+     - gate to source or drain of the transmission gates; drain to source stays under 1.0 V
    * - Buffer
      - 15
      - 3
@@ -464,10 +468,10 @@ stress-table, schematic, doc/stress.csv).
 
 The worst span of any two of the channel's nets stays within the supply plus 0.071 V at every
 corner on the extracted core (device_stress), so no node is kicked far beyond the rails. XMBA and
-XMBB (degeneration bypass, gate on SW) and XMTE (slewing-tail enable, gate on DB) see the full
-supply across their gate while the detector is tripped. The level shifters' cross-coupled loads,
-the tree's gates and the boost's inverters see it in every line. These devices stand at the full
-3.6 V for the time that the supply does.
+XMBB (degeneration bypass, gate on SW) see the full supply across their gate while the detector is
+tripped. XMTE (slewing-tail enable, gate on DB) sees 2.75 V at most, because its source sits a
+saturation voltage below VDD. The level shifters' cross-coupled loads, the tree's gates and the
+boost's inverters see the full supply in every line, for as long as the supply stands at 3.6 V.
 
 9 Line latch
 ============
