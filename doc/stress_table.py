@@ -8,8 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT))
 import stress  # noqa: E402
+from model.spice import statements  # noqa: E402
 
 MOS = re.compile(r"^sg13_(hv|lv)_(nmos|pmos)$")
 RATING = {"hv": 3.3, "lv": 1.2}
@@ -17,18 +20,6 @@ RATING = {"hv": 3.3, "lv": 1.2}
 
 class NetlistError(Exception):
     pass
-
-
-def statements(text):
-    """Lines of a deck with continuations joined and comments dropped, as tokens."""
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    return [line.split("$")[0].split() for line in joined
-            if line.strip() and not line.lstrip().startswith("*")]
 
 
 def parse(texts):

@@ -6,10 +6,9 @@ import math
 import numpy as np
 
 from model import spice
-from model.spice import ROOT, SpiceError, read_figures, read_raw, read_table
+from model.spice import SpiceError, read_figures, read_raw, read_table
 
 LEVELS = (0.2, 0.9, 1.6)
-LSB = (1.6012 - 0.2) / 31
 STEP_AT_US = 5.0
 STEP_HOLD_US = 45.0
 
@@ -43,15 +42,8 @@ TAPS = " ".join(f"t{k}" for k in range(32))
 
 
 def code_sources(schedule):
-    """PWL sources of the five bits and complements, through 1 kOhm."""
-    codes = spice.bench_module("codes")
-    lines = []
-    for bit in range(5):
-        lines.append(f"VC{bit}  cs{bit}  0  pwl({codes.levels(schedule, bit, 0)})")
-        lines.append(f"VCN{bit} csn{bit} 0  pwl({codes.levels(schedule, bit, 1)})")
-        lines.append(f"RD{bit}  cs{bit}  d{bit}  1k")
-        lines.append(f"RDN{bit} csn{bit} dn{bit} 1k")
-    return "\n".join(lines)
+    """PWL sources of the five bits and complements through 1 kOhm, as the benches have them."""
+    return spice.bench_module("codes").deck_text("model", schedule)
 
 
 def echo(names):

@@ -158,19 +158,22 @@ def resolve_includes(text):
 # ------------------------------------------------------------------------------
 # Netlist reading
 # ------------------------------------------------------------------------------
-def subcircuit(text, name):
-    """Instance lines of one subcircuit, continuation lines joined, as token lists."""
+def statements(text):
+    """Lines of a deck with continuations joined and comments dropped, as token lists."""
     joined = []
     for line in text.splitlines():
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:]
         else:
             joined.append(line)
+    tokens = [line.split("$")[0].split() for line in joined]
+    return [line for line in tokens if line and not line[0].startswith("*")]
+
+
+def subcircuit(text, name):
+    """Instance lines of one subcircuit, as token lists."""
     body, inside = [], False
-    for line in joined:
-        tokens = line.split("$")[0].split()
-        if not tokens or tokens[0].startswith("*"):
-            continue
+    for tokens in statements(text):
         if tokens[0].lower() == ".subckt":
             inside = tokens[1].lower() == name.lower()
             continue
