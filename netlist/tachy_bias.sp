@@ -16,7 +16,7 @@ XCD   VDD   VBP   cap_cmim w=30u l=30u                      $ 1.35 pF, VBP moves
 XMB1  nb1   VBP   VDD   VDD  sg13_hv_pmos w=4u   l=0.5u  ng=1  $ two units in series, half the unit current
 XMB2  nb2   VBP   nb1   VDD  sg13_hv_pmos w=4u   l=0.5u  ng=1
 XMB3  VBNC  VBPC  nb2   VDD  sg13_hv_pmos w=8u   l=0.5u  ng=2  $ same cascode as the reference
-XMBN  VBNC  VBNC  VSS   VSS  sg13_hv_nmos w=1u   l=8u    ng=1  $ long diode, about 0.95 V
+XMBN  VBNC  VBNC  VSS   VSS  sg13_hv_nmos w=1.2u l=10u   ng=4  $ four bleed units, about 0.9 V, six in series give 1/24
 
 * estimated wire loads, 0.08 fF/um of metal 1 and 2
 CWP   VBP   VSS   16f                                       $ 200 um to tail, pull-up, switch and detector

@@ -25,7 +25,7 @@ XCC1  PUB   GATE  cap_cmim w=9u  l=9u                       $ 0.12 pF, k_c near 
 * PUB bleed, 20 nA while the switch is open
 * A late IBIAS can leave PUB stranded above VBP with the switch open. The bleed lowers
 * it until the pull-up lifts GATE and the detector closes the switch.
-XMBL1 PUB   VBNC  nb1   VSS  sg13_hv_nmos w=0.3u l=10u   ng=1  $ longest L of the kit, six carry 1/25 of XMBN
+XMBL1 PUB   VBNC  nb1   VSS  sg13_hv_nmos w=0.3u l=10u   ng=1  $ unit of XMBN, longest L of the kit, six carry 1/24
 XMBL2 nb1   VBNC  nb2   VSS  sg13_hv_nmos w=0.3u l=10u   ng=1  $ same unit
 XMBL3 nb2   VBNC  nb3   VSS  sg13_hv_nmos w=0.3u l=10u   ng=1  $ same unit
 XMBL4 nb3   VBNC  nb4   VSS  sg13_hv_nmos w=0.3u l=10u   ng=1  $ same unit
