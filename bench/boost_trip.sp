@@ -31,12 +31,13 @@ XM2   out   gate  0     0    sg13_hv_nmos w=48u l=2u ng=6
 XMU   out   pub   vdd   vdd  sg13_hv_pmos w=24u l=0.5u ng=6
 VOUT  out   0     0.9
 
-* gates that DB and SW drive in the channel, the slew-tail enable and the two bypass switches
+* gates that DB, DF and SW drive in the channel, the slew-tail enables and the two bypass switches
 XLTE  vdd   db    vdd   vdd  sg13_hv_pmos w=4u l=0.45u ng=1
+XLTF  vdd   df    vdd   vdd  sg13_hv_pmos w=4u l=0.45u ng=1
 XLBA  0     sw    0     0    sg13_hv_nmos w=2u l=0.45u ng=1
 XLBB  0     sw    0     0    sg13_hv_nmos w=2u l=0.45u ng=1
 
-XDUT  gate pub vbp vbpc vbnc db sw vdd 0 tachy_boost
+XDUT  gate pub vbp vbpc vbnc db sw df vdd 0 tachy_boost
 
 .control
 save gate nidle vdd sw

@@ -17,11 +17,11 @@ IREF  ib    0     1u
 RSH   ib    0     100meg
 
 * buffer with the pull-up gate on VBP, input through the tree's on resistance
-* BOOSTN on VDD and BOOST on VSS keep the slew tail off and the degeneration in place,
+* BOOSTN and FALLN on VDD and BOOST on VSS keep the slew tail off and the degeneration in place,
 * as in the channel while the boost is idle.
 VIN   vsrc  0     {vin}
 RTREE vsrc  inp   15k
-XBUF  inp inn out gate vbp vbp vdd 0 vdd vddo 0 tachy_buffer
+XBUF  inp inn out gate vbp vbp vdd 0 vdd vdd vddo 0 tachy_buffer
 XLINE out far tachy_line
 
 * loop break, closed at DC and open above 0.01 Hz

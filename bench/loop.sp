@@ -15,8 +15,8 @@ RSRC  ibias ib    10k
 * amplifier with boost and line
 VIN   inp   0     {vin}
 XBIAS ibias vbp vbpc vbnc vdd 0 tachy_bias
-XBUF  inp inn out gate pub vbp db sw vdd vddo 0 tachy_buffer
-XBST  gate pub vbp vbpc vbnc db sw vdd 0 tachy_boost
+XBUF  inp inn out gate pub vbp db sw df vdd vddo 0 tachy_buffer
+XBST  gate pub vbp vbpc vbnc db sw df vdd 0 tachy_boost
 XLINE out far tachy_line
 
 * loop break, closed at DC and open above 0.01 Hz

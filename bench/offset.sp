@@ -15,8 +15,8 @@ RSRC  ibias ib    10k
 VIN   vsrc  0     0.9
 RTREE vsrc  inp   15k
 XBIAS ibias vbp vbpc vbnc vdd 0 tachy_bias
-XBUF  inp out out gate pub vbp db sw vdd vddo 0 tachy_buffer
-XBST  gate pub vbp vbpc vbnc db sw vdd 0 tachy_boost
+XBUF  inp out out gate pub vbp db sw df vdd vddo 0 tachy_buffer
+XBST  gate pub vbp vbpc vbnc db sw df vdd 0 tachy_boost
 XLINE out far tachy_line
 
 .control

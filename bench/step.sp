@@ -18,7 +18,7 @@ CT16  t16   0     34p
 CT31  t31   0     34p
 
 .control
-save far out vdd v(xdut.gate) v(xdut.pub) v(xdut.vbp) v(xdut.xbst.det) v(xdut.sw) vddo#branch
+save far out vdd v(xdut.gate) v(xdut.pub) v(xdut.vbp) v(xdut.xbst.det) v(xdut.sw) v(xdut.df) vddo#branch
 set filetype=binary
 tran 5n 95u
 write step.raw far out
@@ -57,6 +57,13 @@ let open_before = switch_gate[0,points-2] gt 0.5
 let in_rise = (time[1,points-1] gt 5u) * (time[1,points-1] lt 49.9u)
 let boost_openings = mean(((open_now - open_before) gt 0.5) * in_rise) * (points - 1)
 
+* fall detector trips during the fall, DF low
+let fall_gate = v(xdut.df) / v(vdd)
+let tripped_now = fall_gate[1,points-1] lt 0.5
+let tripped_before = fall_gate[0,points-2] lt 0.5
+let in_fall = (time[1,points-1] gt 50u) * (time[1,points-1] lt 94.9u)
+let fall_openings = mean(((tripped_now - tripped_before) gt 0.5) * in_fall) * (points - 1)
+
 * boost and re-arm
 meas tran idle_pullup find pullup at=4.9u
 meas tran peak_pullup max pullup from=5u to=20u
@@ -75,6 +82,7 @@ echo "rise_slew = $&rise_slew"
 echo "fall_slew = $&fall_slew"
 echo "overshoot_mv = $&overshoot_mv"
 echo "boost_openings = $&boost_openings"
+echo "fall_openings = $&fall_openings"
 echo "boost_ua = $&boost_ua"
 echo "switch_ns = $&switch_ns"
 echo "rearm_ratio = $&rearm_ratio"

@@ -308,3 +308,123 @@ On the same part of the sequence QN fell to -0.056 V (3u/2u gave -0.033 V), and 
 rise grew from 4.2 to 7.2 ns (10 to 90%). One `signoff sim` of the sequence and select benches at
 all five corners (schematic) then gave stress_excess_v of 0.056 to 0.071 V, missed_steps 0 and
 wrong_codes 0, also with VDD at 3.6 V and VDDL at 1.08 V.
+
+14 Fall detector
+================
+
+The fall detector is the mirror of the rise detector and is placed in tachy_boost. An NMOS copy of
+one second-stage part at the same 2 um length (XMFD, gate GATE) works through a cascode from VBNC
+(XMFDC) against a PMOS source of reference units with a cascode from VBPC (XMFS, XMFSC). While
+the copy's current exceeds the source's, DETF falls and two inverters take DF low. DF drives FALLN
+of the buffer, where XMTF joins the slew tail to the tail in parallel with XMTE. DF never touches the
+switch or the bypass. The step bench counts the trips during the fall as fall_openings.
+
+With the tail alone, GATE rises only 85 to 94 mV above its idle level while the fall slews (step
+bench, tt and ss at 105 C). The copy runs in moderate inversion, where doubling its current takes
+about 50 mV on GATE, so the ratio of source to copy must stay near 3 or less for a trip.
+
+The attempts are given in the following table. Every figure comes from signoff sim on the schematic
+without mismatch. The rise is unchanged within 0.2% at tt (2.852 us before, 2.856 us after).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 40 25
+
+   * - Attempt
+     - Result
+     - Outcome
+   * - 1: copy 2u/2u (0.26 uA idle), two reference units in series (0.5 uA), trip near 50 mV
+     - The operating point fails in the step bench at tt (gmin and source stepping fail, the
+       transient operating point stops with "timestep too small") and in the loop bench at all
+       three levels
+     - Source doubled
+   * - 2: copy 1.6u/2u (0.21 uA idle), one reference unit (1.0 uA), trip near 105 mV
+     - Runs, but GATE never reaches the trip. fall_openings 0, fall_us 4.49 at tt as before
+     - Copy widened
+   * - 3: copy 2.6u/2u (0.34 uA idle), one reference unit, trip near 75 mV at tt
+     - Step bench meets the fall target at the five corners and at ff, -40 C, 3.0 V (2.58 to 3.32
+       us, one trip each), and misses it at ss, 105 C, 3.0 V with 4.03 us. The loop bench's
+       operating point fails at tt (0.9 V) and at ff, -40 C, 3.0 V
+     - Kept as the first cut, not ready for release
+
+The step bench figures of attempt 3 are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fall_us
+     - fall_slew (V/us)
+     - fall_openings
+     - rise_us
+     - boost_openings
+     - overshoot_mv
+   * - tt
+     - 3.09
+     - 0.90
+     - 1
+     - 2.86
+     - 1
+     - 27
+   * - ss_cold
+     - 2.81
+     - 0.61
+     - 1
+     - 2.17
+     - 1
+     - 12
+   * - ff_hot
+     - 3.06
+     - 1.07
+     - 1
+     - 3.04
+     - 1
+     - 58
+   * - sf_cold
+     - 3.32
+     - 0.68
+     - 1
+     - 2.10
+     - 1
+     - 15
+   * - fs_hot
+     - 3.12
+     - 1.04
+     - 1
+     - 3.06
+     - 1
+     - 53
+   * - ff, -40 C, 3.0 V
+     - 2.58
+     - 1.08
+     - 1
+     - 2.44
+     - 1
+     - 27
+   * - ss, 105 C, 3.0 V
+     - 4.03
+     - 0.65
+     - 1
+     - 3.49
+     - 1
+     - 30
+
+At ss, 105 C and 3.0 V the detector trips 1.4 us after the code edge, because the trip there lies
+near 94 mV, where GATE levels off on the main tail. The far end then undershoots by 31 mV and
+recovers on the main tail alone. The idle bench gives iq_ua 10.59 at tt (10.16 before), and the
+hold bench gives ratio_low 1.039 and ratio_high 0.960 at tt and 1.035 and 0.965 at ff_hot.
+
+With FALLN held low (a scratch copy of the loop bench, switch closed, bypass off) the phase margin
+is 53.4 degrees at tt, 58.7 at ss_cold, 47.7 at ff_hot, 55.8 at sf_cold, 49.7 at fs_hot, 52.9 at ff,
+-40 C, 3.0 V and 52.6 at ss, 105 C, 3.0 V. The hot corners miss 50 degrees, because the tail of
+3 uA raises gm1 while the degeneration stays in place.
+
+The operating point is the open problem. Scratch runs of the loop bench's operating point at tt
+showed that the operating point converges with the slew tail held on and with it held off, but
+fails with DF in control whenever the trip lies below about 80 mV. A sweep of the node shunt
+(option rshunt, scratch only) shows why. At shunts of 10 to 20 MOhm the bias moves, the tail
+grows, and a second solution appears with the slew tail on, GATE above 1.6 V and OUT near 0 V. The
+gmin stepping starts on that branch and cannot leave it. Copy widths of 2.2 and 2.6 um converged at
+tt in that scratch deck and 2.8 and 3 um did not, so convergence of attempt 3 rests on a narrow
+window. Four of the seven loop runs and both hot step runs needed source stepping after gmin
+stepping had failed. A fix must remove the tripped branch of that homotopy, not only move the trip.

@@ -58,8 +58,8 @@ def operating_points(runner):
     body = BIAS + """
 .param vin=0.9
 VIN   inp   0     {vin}
-XBUF  inp out out gate pub vbp db sw vdd vddo 0 tachy_buffer
-XBST  gate pub vbp vbpc vbnc db sw vdd 0 tachy_boost
+XBUF  inp out out gate pub vbp db sw df vdd vddo 0 tachy_buffer
+XBST  gate pub vbp vbpc vbnc db sw df vdd 0 tachy_boost
 .include bench/line.sp
 XLINE out far tachy_line
 """
@@ -114,7 +114,7 @@ VO    out   0     0.9
 VPU   pub   0     {vdd}
 VBN   db    0     {vdd}
 VBS   sw    0     0
-XBUF  inp inn out gate pub vbp db sw vdd vddo 0 tachy_buffer
+XBUF  inp inn out gate pub vbp db sw vdd vdd vddo 0 tachy_buffer
 """
 
 
@@ -181,8 +181,8 @@ VP    inp   0     1.6
 VN    inn   0     1.6
 VG    gate  0     dc {operating['gate']} ac 1
 VO    out   0     dc 1.6 ac 0
-XBUF  inp inn out gate pub vbp db sw vdd vddo 0 tachy_buffer
-XBST  gate pub vbp vbpc vbnc db sw vdd 0 tachy_boost
+XBUF  inp inn out gate pub vbp db sw df vdd vddo 0 tachy_buffer
+XBST  gate pub vbp vbpc vbnc db sw df vdd 0 tachy_boost
 """
     control = f"""
 ac lin 1 {frequency} {frequency}
@@ -258,8 +258,8 @@ VP    inp   0     0.9
 VN    inn   0     0.9
 VG    gate  0     pwl({points(gate)})
 VO    out   0     pwl({points(out)})
-XBUF  inp inn out gate pub vbp db sw vdd vddo 0 tachy_buffer
-XBST  gate pub vbp vbpc vbnc db sw vdd 0 tachy_boost
+XBUF  inp inn out gate pub vbp db sw df vdd vddo 0 tachy_buffer
+XBST  gate pub vbp vbpc vbnc db sw df vdd 0 tachy_boost
 """
     control = f"""
 tran 2n {gate[-1][0]:.4f}u
@@ -477,8 +477,8 @@ def transfer(runner):
     """Unity-gain buffer output over its input, DC."""
     body = BIAS + """
 VIN   inp   0     0.9
-XBUF  inp out out gate pub vbp db sw vdd vddo 0 tachy_buffer
-XBST  gate pub vbp vbpc vbnc db sw vdd 0 tachy_boost
+XBUF  inp out out gate pub vbp db sw df vdd vddo 0 tachy_buffer
+XBST  gate pub vbp vbpc vbnc db sw df vdd 0 tachy_boost
 .include bench/line.sp
 XLINE out far tachy_line
 """

@@ -1,7 +1,7 @@
 * ==============================================================================
 * tachy_boost.sp  slew-sense boost of the pull-up gate
 * ==============================================================================
-.subckt tachy_boost GATE PUB VBP VBPC VBNC DB SW VDD VSS
+.subckt tachy_boost GATE PUB VBP VBPC VBNC DB SW DF VDD VSS
 
 * detector, a third of the second stage
 XMD   nd    GATE  VSS   VSS  sg13_hv_nmos w=16u  l=2u    ng=2  $ same W and L as one second-stage part
@@ -33,5 +33,21 @@ XMBL5 nb4   VBNC  nb5   VSS  sg13_hv_nmos w=0.3u l=10u   ng=1  $ same unit
 XMBL6 nb5   VBNC  nb6   VSS  sg13_hv_nmos w=0.3u l=10u   ng=1  $ same unit
 XMBLS nb6   SW    VSS   VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1  $ minimum, off at idle so no idle current
 XMBLC VSS   nb6   VSS   VSS  sg13_hv_nmos w=2u   l=2u    ng=1  $ 7 fF at 0 V takes a third off nb6's dip when SW falls
+
+* fall detector, a sixth of one second-stage part
+XMFD  nfd   GATE  VSS   VSS  sg13_hv_nmos w=2.6u l=2u    ng=1  $ L of the second stage, 0.34 uA idle at tt
+XMFDC DETF  VBNC  nfd   VSS  sg13_hv_nmos w=2u   l=0.45u ng=1  $ cascode, as XMDC
+
+* fall source, three times the copy's idle current
+* The copy runs in moderate inversion, where tripling its current takes about 75 mV on GATE,
+* just below the 85 mV that GATE rises while the fall slews on the main tail.
+XMFS  nfs   VBP   VDD   VDD  sg13_hv_pmos w=4u   l=0.5u  ng=1  $ one reference unit, 1.0 uA
+XMFSC DETF  VBPC  nfs   VDD  sg13_hv_pmos w=1u   l=0.45u ng=1  $ small drain keeps DETF near 3 fF
+
+* fall inverter pair
+XMF1N DFB   DETF  VSS   VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMF1P DFB   DETF  VDD   VDD  sg13_hv_pmos w=1u   l=0.45u ng=1  $ high threshold trips early
+XMF2N DF    DFB   VSS   VSS  sg13_hv_nmos w=1u   l=0.45u ng=1  $ strong pull-down, enables the tail at once
+XMF2P DF    DFB   VDD   VDD  sg13_hv_pmos w=0.5u l=0.45u ng=1
 
 .ends tachy_boost

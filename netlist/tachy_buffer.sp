@@ -1,7 +1,7 @@
 * ==============================================================================
 * tachy_buffer.sp  two-stage Miller buffer, PMOS input
 * ==============================================================================
-.subckt tachy_buffer INP INN OUT GATE PUB VBP BOOSTN BOOST VDD VDDO VSS
+.subckt tachy_buffer INP INN OUT GATE PUB VBP BOOSTN BOOST FALLN VDD VDDO VSS
 
 * tail
 XMT1  nt1   VBP   VDD   VDD  sg13_hv_pmos w=16u  l=0.5u  ng=4  $ four reference units wide and four deep, 1.0 uA
@@ -9,9 +9,10 @@ XMT2  nt2   VBP   nt1   VDD  sg13_hv_pmos w=16u  l=0.5u  ng=4  $ the stack's 2 u
 XMT3  nt3   VBP   nt2   VDD  sg13_hv_pmos w=16u  l=0.5u  ng=4
 XMT4  ntail VBP   nt3   VDD  sg13_hv_pmos w=16u  l=0.5u  ng=4
 
-* slew tail, on only while the boost is tripped
+* slew tail, on only while a detector is tripped
 XMTX  ntx   VBP   VDD   VDD  sg13_hv_pmos w=8u   l=0.5u  ng=2  $ two reference units, 2 uA more while slewing
 XMTE  ntail BOOSTN ntx  VDD  sg13_hv_pmos w=4u   l=0.45u ng=1  $ enable, 0.1 V drop at 2 uA
+XMTF  ntail FALLN ntx   VDD  sg13_hv_pmos w=4u   l=0.45u ng=1  $ fall enable, as XMTE
 
 * input pair, ABBA halves, wells at VDD
 XMPA1 nd    INN   ntail VDD  sg13_hv_pmos w=5u   l=2u    ng=1  $ 20 um2 a side for 1.0 mV sigma

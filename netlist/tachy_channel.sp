@@ -25,6 +25,6 @@ XTREE
 + VIN VDD VSS tachy_tree
 
 * buffer and boost
-XBUF  VIN OUT OUT GATE PUB VBP DB SW VDD VDDO VSS tachy_buffer
-XBST  GATE PUB VBP VBPC VBNC DB SW VDD VSS tachy_boost
+XBUF  VIN OUT OUT GATE PUB VBP DB SW DF VDD VDDO VSS tachy_buffer
+XBST  GATE PUB VBP VBPC VBNC DB SW DF VDD VSS tachy_boost
 .ends tachy_channel
