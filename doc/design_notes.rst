@@ -316,8 +316,8 @@ The fall detector is the mirror of the rise detector and is placed in tachy_boos
 one second-stage part at the same 2 um length (XMFD, gate GATE) works through a cascode from VBNC
 (XMFDC) against a PMOS source of reference units with a cascode from VBPC (XMFS, XMFSC). While
 the copy's current exceeds the source's, DETF falls and two inverters take DF low. DF drives FALLN
-of the buffer, where XMTF joins the slew tail to the tail in parallel with XMTE. DF never touches the
-switch or the bypass. The step bench counts the trips during the fall as fall_openings.
+of the buffer, where XMTF joins the slew tail to the tail in parallel with XMTE. DF never touches
+the switch or the bypass. The step bench counts the trips during the fall as fall_openings.
 
 With the tail alone, GATE rises only 85 to 94 mV above its idle level while the fall slews (step
 bench, tt and ss at 105 C). The copy runs in moderate inversion, where doubling its current takes
