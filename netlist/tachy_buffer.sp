@@ -4,10 +4,9 @@
 .subckt tachy_buffer INP INN OUT GATE PUB VBP BOOSTN BOOST VDD VDDO VSS
 
 * tail
-XMT1  nt1   VBP   VDD   VDD  sg13_hv_pmos w=16u  l=0.5u  ng=4  $ four reference units wide and four deep, 1.0 uA
-XMT2  nt2   VBP   nt1   VDD  sg13_hv_pmos w=16u  l=0.5u  ng=4  $ the stack's 2 um keeps CMRR and 0.37 V headroom at 1.6 V
-XMT3  nt3   VBP   nt2   VDD  sg13_hv_pmos w=16u  l=0.5u  ng=4
-XMT4  ntail VBP   nt3   VDD  sg13_hv_pmos w=16u  l=0.5u  ng=4
+XMT1  nt1   VBP   VDD   VDD  sg13_hv_pmos w=12u  l=0.5u  ng=3  $ three reference units wide and three deep, 1.0 uA
+XMT2  nt2   VBP   nt1   VDD  sg13_hv_pmos w=12u  l=0.5u  ng=3  $ the stack's 1.5 um keeps CMRR and 0.4 V headroom at 1.6 V
+XMT3  ntail VBP   nt2   VDD  sg13_hv_pmos w=12u  l=0.5u  ng=3
 
 * slew tail, on only while the boost is tripped
 XMTX  ntx   VBP   VDD   VDD  sg13_hv_pmos w=8u   l=0.5u  ng=2  $ two reference units, 2 uA more while slewing
