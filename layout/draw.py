@@ -219,7 +219,7 @@ def draw(layout, name, devices, taps, nets, labels, wells, resistors=(), capacit
 # tachy_buffer
 # ==============================================================================
 PAIR   = mos_size("5u", "2u")
-TAIL   = mos_size("8u", "2u")
+TAIL   = mos_size("12u", "0.5u", 3)
 LOAD   = mos_size("5u", "4u")
 STAGE  = mos_size("8u", "2u")
 PULLUP = mos_size("4u", "0.5u")
@@ -255,10 +255,12 @@ BUFFER_DEVICES = [
     ("XMPB1",  "pmosHV", "GATE",  "INP",    "ntail", PAIR,                             (37.36, P1), DOWN),
     ("DP1R",   "pmosHV", "VDD",   "VDD",    "VDD",   PAIR,                             (41.04, P1), dict(DOWN, tie="right")),
 
-    # tail
-    ("DTL",    "pmosHV", "VDD",   "VDD",    "VDD",   TAIL,                             (28.42, PT), DOWN),
-    ("XMT",    "pmosHV", "ntail", "VBP",    "VDD",   mos_size("32u", "2u", 4),         (32.10, PT), DOWN),
-    ("DTR",    "pmosHV", "VDD",   "VDD",    "VDD",   TAIL,                             (42.92, PT), dict(DOWN, tie="right")),
+    # tail, three reference units wide in series, drains alternating so each joint is one bar
+    ("DTL",    "pmosHV", "VDD",   "VDD",    "VDD",   PULLUP,                           (24.74, PT), DOWN),
+    ("XMT1",   "pmosHV", "nt1",   "VBP",    "VDD",   TAIL,                             (26.92, PT), DOWN),
+    ("XMT2",   "pmosHV", "nt2",   "VBP",    "nt1",   TAIL,                             (30.86, PT)),
+    ("XMT3",   "pmosHV", "ntail", "VBP",    "nt2",   TAIL,                             (34.80, PT), DOWN),
+    ("DTR",    "pmosHV", "VDD",   "VDD",    "VDD",   PULLUP,                           (38.74, PT), dict(DOWN, tie="right")),
 
     # pull-up, own well on VDDO
     ("DUL",    "pmosHV", "VDDO",  "VDDO",   "VDDO",  PULLUP,                           (50.00, PU), DOWN),
@@ -281,7 +283,7 @@ BUFFER_TAPS = [
     ("TAPS",   "ptap1",  "VSS",   35.5,   23.0,  1.0),
     ("TAPL",   "ptap1",  "VSS",   14.6,   0.4,   1.0),
     ("NBOT",   "ntap1",  "VDD",   17.0,   28.5,  25.0),
-    ("NTOP",   "ntap1",  "VDD",   17.0,   28.5,  56.2),
+    ("NTOP",   "ntap1",  "VDD",   20.0,   24.5,  56.2),
     ("NTAPO",  "ntap1",  "VDDO",  9.0,    50.5,  53.6),
 ]
 
@@ -348,14 +350,22 @@ BUFFER_NETS = {
     "ntail": [
         ("M1", "XMPB2.S", "XMPA2.S"),
         ("M1", "XMPA1.S", "XMPB1.S"),
-        ("M2", (36.86, "XMT.D"), (36.86, "XMPA1.S"), (36.86, "XMPB2.S")),
-        ("M2", (41.7, "XMTE.D"), (41.7, "XMT.D")),
+        ("M2", (36.86, 46.0), (36.86, "XMT3.D"), (36.86, "XMPA1.S"), (36.86, "XMPB2.S")),
+        ("M3", (36.86, 46.0), (41.7, 46.0)),
+        ("M2", (41.7, "XMTE.D"), (41.7, 46.0)),
+    ],
+    "nt1": [
+        ("M1", "XMT1.D", "XMT2.S"),
+    ],
+    "nt2": [
+        ("M1", "XMT2.D", "XMT3.S"),
     ],
     "ntx": [
         ("M2", (37.3, "XMTX.D"), "XMTE.S"),
     ],
     "VBP": [
-        ("M2", (36.1, "XMTX.G"), (36.1, "XMT.G")),
+        ("M1", "XMT1.G", "XMT3.G"),
+        ("M2", (36.1, "XMTX.G"), (36.1, "XMT3.G")),
     ],
     "BOOST": [
         ("M1", "XMBA.G", "XMBB.G"),
@@ -371,11 +381,11 @@ BUFFER_NETS = {
         ("M3", (35.6, 44.4), (39.2, 44.4)),
     ],
     "VDD": [
-        ("M1", (28.02, "XMT.S"), (46.00, "XMT.S")),
-        ("M1", (29.0, "XMT.S"), (29.0, "NTOP")),
-        ("M1", (45.0, "XMT.S"), (45.0, "NTOP")),
-        ("M1", (29.60, "NBOT"), (29.60, "XMT.S")),
-        ("M1", (44.12, "NBOT"), (44.12, "XMT.S")),
+        ("M1", "DTL.S", "XMT1.S"),
+        ("M1", (26.42, "XMT1.S"), (26.42, "NTOP")),
+        ("M1", (29.60, "NBOT"), (29.60, 43.3), (26.42, 43.3), (26.42, "XMT1.S")),
+        ("M1", (44.12, "NBOT"), (44.12, 43.3)),
+        ("M1", ("DTR.S", "NTOP"), "DTR.S"),
     ],
     "VDDO": [
         ("M1", (49.60, "XMU.S"), (60.34, "XMU.S")),
@@ -398,7 +408,7 @@ BUFFER_LABELS = [
     ("OUT",    (50.0, 11.0)),
     ("GATE",   (20.0, "XM2A.G")),
     ("PUB",    "XMU.G",  "M1"),
-    ("VBP",    "XMT.G",  "M1"),
+    ("VBP",    "XMT3.G", "M1"),
     ("BOOSTN", "XMTE.G", "M1"),
     ("BOOST",  (7.7, "XMBA.G"), "M1"),
     ("VDD",    "NTOP",   "M1"),
@@ -408,6 +418,7 @@ BUFFER_LABELS = [
 
 BUFFER_WELLS = [
     ("NWell", 27.2, 24.3, 46.8, 65.2),
+    ("NWell", 23.6, 43.2, 27.3, 58.0),
     ("NWell", 48.9, 45.3, 61.0, 55.3),
     ("TGO",   22.5, 0.4,  61.6, 65.9),
     ("TGO",   0.0,  0.4,  15.6, 7.4),
