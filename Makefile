@@ -43,7 +43,7 @@ layout:
 	$(LAYOUT_PYTHON) layout/draw.py build/gds
 	$(LAYOUT_PYTHON) layout/picture.py build/gds doc/layout.png
 
-# rise with and without the boost at every corner, schematic, into doc/boost.csv and its plot
+# rise and fall with and without the boost at every corner, schematic, into doc/boost.csv and its plot
 # The copy holds the detector off through bench/boost_off.patch, so its boost rows miss
 # and its run exits non-zero. boost_off.py fails on any figure that the copy did not print.
 CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
@@ -93,7 +93,7 @@ signoff:
 	  signoff run $(SIGNOFF_FLAGS) $$config || status=1; \
 	done; exit $$status
 
-# each block's shortest bench at the corner crossings, outside CI
+# each block's shortest bench, the loops and the step at the corner crossings, outside CI
 crossings: setup codes layout
 	$(PYTHON) bench/crossings.py --runs $(RUNS) -j $(CORES)
 

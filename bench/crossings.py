@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,27 +18,37 @@ COMMAND = "make crossings"
 # ------------------------------------------------------------------------------
 # Benches and crossings
 # ------------------------------------------------------------------------------
-# bench, blocks it covers, why it is the shortest for them
+# bench, blocks it covers, why it is run
 BENCHES = [
-    ("select", "level shifters, tree, string",
+    ("select",       "level shifters, tree, string",
      "drives every code through all three in one 66 us transient without line settling"),
-    ("loop",   "buffer",
+    ("loop",         "buffer",
      "AC analysis at three output levels, with no transient"),
-    ("hold",   "boost",
+    ("loop_tripped", "buffer and boost",
+     "AC analysis at three output levels with the rise tripped and with the slew tail on"),
+    ("hold",         "boost",
      "the only false-boost bench, one 140 us transient"),
-    ("idle",   "bias",
+    ("idle",         "bias",
      "one 40 us transient at a fixed code"),
+    ("step",         "whole channel",
+     "the settling rows, one 95 us transient of a full-scale rise and fall"),
 ]
 
-# name, corner, VDD moved to (None keeps the corner's)
+# Benches whose decks read VDDL. signoff refuses a VDDL move on any other deck.
+READS_VDDL = {"select", "hold", "idle", "step"}
+
+# name, corner, temperature, VDD and VDDL moved to (None keeps the corner's)
 CROSSINGS = [
-    ("ss_cold",             "ss_cold",             None),
-    ("ss_cold_3v6",         "ss_cold",             "3.6"),
-    ("ff_hot_3v0",          "ff_hot",              "3.0"),
-    ("fs_hot_3v0",          "fs_hot",              "3.0"),
-    ("sf_cold_3v6",         "sf_cold",             "3.6"),
-    ("ff_hot_passive_wcs",  "ff_hot_passive_wcs",  None),
-    ("ss_cold_passive_bcs", "ss_cold_passive_bcs", None),
+    # name                 corner                 temp   vdd    vddl
+    ("ss_cold",             "ss_cold",             None,  None,  None),
+    ("ss_cold_3v6",         "ss_cold",             None,  "3.6", None),
+    ("ff_hot_3v0",          "ff_hot",              None,  "3.0", None),
+    ("fs_hot_3v0",          "fs_hot",              None,  "3.0", None),
+    ("sf_cold_3v6",         "sf_cold",             None,  "3.6", None),
+    ("ff_cold_3v0",         "ff_hot",              "-40", "3.0", "1.08"),
+    ("ss_hot_3v0",          "ss_cold",             "105", None,  None),
+    ("ff_hot_passive_wcs",  "ff_hot_passive_wcs",  None,  None,  None),
+    ("ss_cold_passive_bcs", "ss_cold_passive_bcs", None,  None,  None),
 ]
 
 # simulator errors, the most telling first
@@ -143,36 +154,83 @@ def distance(value, row):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-def run_folder(runs, crossing, bench):
-    name, corner, vdd = crossing
-    leaf = corner if vdd is None else f"{corner}_vdd_{vdd}"
-    return Path(runs) / name / "spec" / bench / leaf
+def conditions(crossing, corners):
+    """Temperature, VDD and VDDL of a crossing as signoff prints them; VDDL is None where
+    the corner has none."""
+    name, corner, temp, vdd, vddl = crossing
+    by_name = {entry["name"]: entry for entry in corners}
+    if corner not in by_name:
+        raise KeyError(f"crossing {name}: no corner {corner}")
+    spec = by_name[corner]
+    vddl = vddl if vddl is not None else spec.get("params", {}).get("vddl")
+    temp = temp if temp is not None else spec["temp"]
+    vdd = vdd if vdd is not None else spec["vdd"]
+    return str(float(temp)), str(float(vdd)), None if vddl is None else str(float(vddl))
 
 
-def simulate(runs, crossing, cores):
-    name, corner, vdd = crossing
-    out = Path(runs) / name
-    command = ["signoff", "sim", CONFIG, *[bench for bench, _, _ in BENCHES],
-               "--corner", corner, "--samples", "0", "-j", str(cores), "--out", str(out)]
-    if vdd is not None:
-        command += ["--at", f"vdd={vdd}"]
-    print(" ".join(command), flush=True)
+def at_options(crossing, bench, corners):
+    """Every condition of the crossing given explicitly, so that the rows' own at-lists
+    add no further runs."""
+    temp, vdd, vddl = conditions(crossing, corners)
+    options = ["--at", f"temp={temp}", "--at", f"vdd={vdd}"]
+    if vddl is not None and bench in READS_VDDL:
+        options += ["--at", f"vddl={vddl}"]
+    return options
+
+
+def run_folder(runs, crossing, bench, corners):
+    name, corner = crossing[:2]
+    temp, vdd, vddl = conditions(crossing, corners)
+    leaf = f"{corner}_temp_{temp}_vdd_{vdd}"
+    if vddl is not None and bench in READS_VDDL:
+        leaf += f"_vddl_{vddl}"
+    return Path(runs) / name / bench / "spec" / bench / leaf
+
+
+def simulate_bench(runs, crossing, bench, corners):
+    out = Path(runs) / crossing[0] / bench
+    command = ["signoff", "sim", CONFIG, bench, "--corner", crossing[1], "--samples", "0",
+               "-j", "1", "--out", str(out), *at_options(crossing, bench, corners)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     out.mkdir(parents=True, exist_ok=True)
     (out / "sim.log").write_text(done.stdout + done.stderr)
-    print(done.stdout, end="", flush=True)
-    return done.returncode
+    return command, done
 
 
-def results(runs, crossing, rows):
+def simulate(runs, crossing, cores, corners):
+    """Each bench in a command of its own, at most cores of them at once, one thread each."""
+    with ThreadPoolExecutor(max_workers=cores) as pool:
+        jobs = [pool.submit(simulate_bench, runs, crossing, bench, corners)
+                for bench, _, _ in BENCHES]
+        status = 0
+        for job in jobs:
+            command, done = job.result()
+            print(" ".join(command), flush=True)
+            print(done.stdout + done.stderr, end="", flush=True)
+            status = status or done.returncode
+    return status
+
+
+def sim_error(runs, crossing, bench):
+    """The refusal of a signoff command that ran no simulation, if its log holds one."""
+    log = Path(runs) / crossing[0] / bench / "sim.log"
+    if log.is_file():
+        for line in log.read_text(errors="replace").splitlines():
+            if line.startswith("SIGNOFF ERROR"):
+                return line.strip()
+    return None
+
+
+def results(runs, crossing, rows, corners):
     """One record a row of each bench, from that bench's run log."""
     records = []
     for bench, _, _ in BENCHES:
-        log = run_folder(runs, crossing, bench) / "run.log"
+        log = run_folder(runs, crossing, bench, corners) / "run.log"
         if log.is_file():
             figures, error = read_log(log.read_text(errors="replace"))
         else:
-            figures, error = {}, f"no run log {log.name} in {log.parent}"
+            refusal = sim_error(runs, crossing, bench)
+            figures, error = {}, refusal or f"no run log {log.name} in {log.parent}"
         for row in rows_for(rows, bench):
             figure = row["figure"].split(".", 1)[1]
             value, result, reason = judge(figures.get(figure, []), row, error)
@@ -205,12 +263,12 @@ def title(text, mark="="):
 
 def document(corners, rows, records):
     by_name = {corner["name"]: corner for corner in corners}
-    conditions = []
-    for name, corner, vdd in CROSSINGS:
-        spec = by_name[corner]
-        conditions.append([name, spec["process"], vdd or spec["vdd"],
-                           spec.get("params", {}).get("vddl", ""), spec["temp"],
-                           spec.get("res", ""), spec.get("cap", "")])
+    settings = []
+    for crossing in CROSSINGS:
+        spec = by_name[crossing[1]]
+        temp, vdd, vddl = conditions(crossing, corners)
+        settings.append([crossing[0], spec["process"], vdd, vddl or "", f"{float(temp):g}",
+                         spec.get("res", ""), spec.get("cap", "")])
     fewer = sorted({row["name"] for row in rows if "corners" in row
                     and any(row["name"] == record["row"] for record in records)})
     failed = [record for record in records if not passed(record)]
@@ -223,24 +281,28 @@ def document(corners, rows, records):
         heading,
         "=" * len(heading),
         "",
-        f"This record is generated by ``{COMMAND}``, which runs each block's shortest bench once at the",
-        "crossings of the specification's ranges of process, supply and temperature, and the passives",
-        "against the transistors. The runs use the extracted buffer and boost and the other blocks'",
-        "schematics, without mismatch, outside CI. Every figure is compared with the limit of its row in",
-        "signoff/channel.limits.toml or signoff/channel.toml.",
+        f"This record is generated by ``{COMMAND}``, which runs each block's shortest bench, the loop",
+        "with the boost's states forced and the step bench once at the crossings of the specification's",
+        "ranges of process, supply and temperature, and the passives against the transistors. The runs",
+        "use the extracted buffer and boost and the other blocks' schematics, without mismatch, outside",
+        "CI. Every figure is compared with the limit of its row in signoff/channel.limits.toml or",
+        "signoff/channel.toml.",
         "",
         title("1 Conditions"),
         "",
         "The crossings are listed in the following table. The first is the ss_cold corner itself, run",
-        "again beside its 3.6 V crossing. Where VDD is moved, VDDL keeps the corner's value. The",
-        "crossings of the passives take the supply and temperature of ff_hot and ss_cold.",
+        "again beside its 3.6 V crossing. Where VDD alone is moved, VDDL keeps the corner's value. The",
+        "crossings ff_cold_3v0 and ss_hot_3v0 take each process to the other end of the temperature",
+        "range at 3.0 V, and ff_cold_3v0 also lowers VDDL to 1.08 V. The loop benches hold no circuit",
+        "on VDDL and run without it. The crossings of the passives take the supply and temperature of",
+        "ff_hot and ss_cold.",
         "",
         table(["Crossing", "MOS", "VDD (V)", "VDDL (V)", "Temperature (C)", "Resistors", "Capacitors"],
-              conditions),
+              settings),
         "",
         title("2 Benches"),
         "",
-        "Each block is covered by the bench in the following table.",
+        "Each block is covered by the benches in the following table.",
         "",
         table(["Bench", "Blocks", "Reason"], [list(bench) for bench in BENCHES]),
         "",
@@ -279,7 +341,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="shortest block benches at the corner crossings")
     parser.add_argument("--runs", default="build/crossings", help="folder of the run folders")
     parser.add_argument("--doc", default=DOC)
-    parser.add_argument("-j", dest="cores", type=int, default=2)
+    parser.add_argument("-j", dest="cores", type=int, default=2, help="benches run at once")
     parser.add_argument("--no-sim", action="store_true", help="write the document from earlier runs")
     options = parser.parse_args(argv)
 
@@ -287,8 +349,8 @@ def main(argv=None):
     records = []
     for crossing in CROSSINGS:
         if not options.no_sim:
-            simulate(options.runs, crossing, options.cores)
-        records += results(options.runs, crossing, rows)
+            simulate(options.runs, crossing, options.cores, corners)
+        records += results(options.runs, crossing, rows, corners)
 
     (ROOT / options.doc).write_text(document(corners, rows, records))
     failed = [record for record in records if not passed(record)]

@@ -12,11 +12,12 @@ IREF  ib    0     1u
 RSH   ib    0     100meg
 RSRC  ibias ib    10k
 
-* amplifier with boost and line
+* amplifier with boost, routes and line
 VIN   inp   0     {vin}
 XBIAS ibias vbp vbpc vbnc vdd 0 tachy_bias
 XBUF  inp inn out gate pub vbp db sw vdd vddo 0 tachy_buffer
 XBST  gate pub vbp vbpc vbnc db sw vdd 0 tachy_boost
+XWIRE gate pub db sw 0 tachy_wires
 XLINE out far tachy_line
 
 * loop break, closed at DC and open above 0.01 Hz
@@ -35,11 +36,12 @@ foreach level 0.2 0.9 1.6
   let phase = 180 + 180/pi*cph(gain)
   meas ac ugf when vdb(out)=0
   meas ac pm find phase when vdb(out)=0
+  let ugf_mhz = ugf / 1e6
   if pm < worst
     let worst = pm
   end
   echo "pm_at_$level = $&pm"
-  echo "ugf_mhz_at_$level = $&ugf"
+  echo "ugf_mhz_at_$level = $&ugf_mhz"
 end
 echo "pm_deg = $&worst"
 .endc

@@ -27,4 +27,7 @@ XTREE
 * buffer and boost
 XBUF  VIN OUT OUT GATE PUB VBP DB SW VDD VDDO VSS tachy_buffer
 XBST  GATE PUB VBP VBPC VBNC DB SW VDD VSS tachy_boost
+
+* routes between buffer and boost
+XWIRE GATE PUB DB SW VSS tachy_wires
 .ends tachy_channel

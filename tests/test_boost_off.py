@@ -20,7 +20,34 @@ def test_known_speed_up_and_order():
     assert rows["tt"][2] == pytest.approx(9.0)
     assert rows["tt"][3] == pytest.approx(3.0)      # off over on, not on over off
     assert rows["sf_cold"][3] == pytest.approx(3.0)
-    assert rows["ff_hot"][8] == pytest.approx(200)  # boost-off overshoot in its own column
+    assert rows["ff_hot"][10] == pytest.approx(200)  # boost-off overshoot in its own column
+
+
+def test_fall_beside_the_rise():
+    rows = {row[0]: row for row in boost_off.table(CORNERS, CASE / "on", CASE / "off")}
+    assert rows["tt"][4:6] == pytest.approx([4.0, 8.0])
+    assert rows["ss_cold"][4:6] == pytest.approx([4.0, 9.0])
+    assert rows["fs_hot"][4:6] == pytest.approx([4.0, 7.5])
+    header = boost_off.csv_text([]).splitlines()[1].split(",")
+    assert header[header.index("rise_us_boost_off") + 2:][:2] == ["fall_us", "fall_us_boost_off"]
+
+
+def test_run_without_fall_fails(tmp_path):
+    shutil.copytree(CASE, tmp_path / "case")
+    log = tmp_path / "case" / "off" / "spec" / "step" / "ff_hot" / "run.log"
+    log.write_text(log.read_text().replace("fall_us = 7.0\n", ""))
+    with pytest.raises(boost_off.RunError, match="no fall_us"):
+        boost_off.table(CORNERS, tmp_path / "case" / "on", tmp_path / "case" / "off")
+
+
+@pytest.mark.parametrize("run", ["on", "off"])
+def test_fall_that_is_no_settling_time_fails(tmp_path, run):
+    shutil.copytree(CASE, tmp_path / "case")
+    log = tmp_path / "case" / run / "spec" / "step" / "sf_cold" / "run.log"
+    log.write_text("\n".join(line if not line.startswith("fall_us") else "fall_us = -1"
+                             for line in log.read_text().splitlines()) + "\n")
+    with pytest.raises(boost_off.RunError, match="sf_cold: .* fall_us -1.0 is not a settling time"):
+        boost_off.table(CORNERS, tmp_path / "case" / "on", tmp_path / "case" / "off")
 
 
 def test_swapped_runs_give_inverse_speed_up():
@@ -68,6 +95,6 @@ def test_command_line_takes_the_corners(tmp_path):
     target = tmp_path / "boost.csv"
     assert boost_off.main(["boost_off.py", "tt", str(CASE / "on"), str(CASE / "off"), str(target)]) == 0
     lines = target.read_text().splitlines()
-    assert lines[2].startswith("tt,3.000,9.000,3.000,")
+    assert lines[2].startswith("tt,3.000,9.000,3.000,4.000,8.000,")
     assert len(lines) == 3
     assert boost_off.main(["boost_off.py", str(CASE / "on"), str(CASE / "off"), str(target)]) == 2

@@ -123,8 +123,8 @@ setup`). The following targets are run outside CI and their results are committe
 | Target | Result |
 |---|---|
 | `make layout` | build/gds and doc/layout.png |
-| `make boost-off` | doc/boost.csv, rise with and without the boost at every corner |
-| `make crossings` | doc/crossings.rst, each block's shortest bench at the crossings of the corners |
+| `make boost-off` | doc/boost.csv, rise and fall with and without the boost at every corner |
+| `make crossings` | doc/crossings.rst, each block's shortest bench, the loops and the step at the crossings of the corners |
 | `make stress-table` | doc/stress.csv, every MOS's worst terminal voltages at ff_hot and fs_hot |
 | `make model-figures` | doc/model_rise.png, doc/linearity.png and doc/column.png from build/model |
 | `make logic`, `make flow` | the latch's testbench and its stock OpenROAD flow alone |
