@@ -4,10 +4,9 @@
 .subckt tachy_buffer INP INN OUT GATE PUB VBP BOOSTN BOOST FALLN VDD VDDO VSS
 
 * tail
-XMT1  nt1   VBP   VDD   VDD  sg13_hv_pmos w=16u  l=0.5u  ng=4  $ four reference units wide and four deep, 1.0 uA
-XMT2  nt2   VBP   nt1   VDD  sg13_hv_pmos w=16u  l=0.5u  ng=4  $ the stack's 2 um keeps CMRR and 0.37 V headroom at 1.6 V
-XMT3  nt3   VBP   nt2   VDD  sg13_hv_pmos w=16u  l=0.5u  ng=4
-XMT4  ntail VBP   nt3   VDD  sg13_hv_pmos w=16u  l=0.5u  ng=4
+XMT1  nt1   VBP   VDD   VDD  sg13_hv_pmos w=12u  l=0.5u  ng=3  $ three reference units wide and three deep, 1.0 uA
+XMT2  nt2   VBP   nt1   VDD  sg13_hv_pmos w=12u  l=0.5u  ng=3  $ the stack's 1.5 um keeps CMRR and 0.4 V headroom at 1.6 V
+XMT3  ntail VBP   nt2   VDD  sg13_hv_pmos w=12u  l=0.5u  ng=3
 
 * slew tail, on only while a detector is tripped
 XMTX  ntx   VBP   VDD   VDD  sg13_hv_pmos w=8u   l=0.5u  ng=2  $ two reference units, 2 uA more while slewing
@@ -41,6 +40,6 @@ XM2C  OUT   GATE  VSS   VSS  sg13_hv_nmos w=16u  l=2u    ng=2
 XMU   OUT   PUB   VDDO  VDDO sg13_hv_pmos w=24u  l=0.5u  ng=6  $ 7.4 uA idle at tt, moderate inversion for the boost
 
 * compensation
-XRZ   GATE  nz    VSS   rppd w=0.5u l=57u  b=0              $ 30 kOhm, zero near the line pole, 59 deg at tt
+XRZ   GATE  nz    VSS   rppd w=0.5u l=47.5u b=1             $ 48 kOhm, zero below the line pole, 55 deg at ff_hot with the slew tail on
 XCC   nz    OUT   cap_cmim w=45u l=45u                      $ 3.0 pF, GBW near 0.8 MHz
 .ends tachy_buffer
