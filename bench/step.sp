@@ -63,6 +63,14 @@ let tripped_now = fall_gate[1,points-1] lt 0.5
 let tripped_before = fall_gate[0,points-2] lt 0.5
 let in_fall = (time[1,points-1] gt 50u) * (time[1,points-1] lt 94.9u)
 let fall_openings = mean(((tripped_now - tripped_before) gt 0.5) * in_fall) * (points - 1)
+let in_rise_late = (time[1,points-1] gt 5u) * (time[1,points-1] lt 49.9u)
+let fall_openings_rise = mean(((tripped_now - tripped_before) gt 0.5) * in_rise_late) * (points - 1)
+
+* fall trip level, GATE above its level before the fall
+meas tran gate_held find v(xdut.gate) at=49.9u
+meas tran fall_trip when fall_gate=0.5 fall=1 from=50u
+meas tran gate_trip find v(xdut.gate) at=fall_trip
+let fall_trip_mv = (gate_trip - gate_held) * 1000
 
 * boost and re-arm
 meas tran idle_pullup find pullup at=4.9u
@@ -83,6 +91,8 @@ echo "fall_slew = $&fall_slew"
 echo "overshoot_mv = $&overshoot_mv"
 echo "boost_openings = $&boost_openings"
 echo "fall_openings = $&fall_openings"
+echo "fall_openings_rise = $&fall_openings_rise"
+echo "fall_trip_mv = $&fall_trip_mv"
 echo "boost_ua = $&boost_ua"
 echo "switch_ns = $&switch_ns"
 echo "rearm_ratio = $&rearm_ratio"

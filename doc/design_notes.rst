@@ -428,3 +428,110 @@ gmin stepping starts on that branch and cannot leave it. Copy widths of 2.2 and 
 tt in that scratch deck and 2.8 and 3 um did not, so convergence of attempt 3 rests on a narrow
 window. Four of the seven loop runs and both hot step runs needed source stepping after gmin
 stepping had failed. A fix must remove the tripped branch of that homotopy, not only move the trip.
+
+14.1 Second cut, detection node idling low
+------------------------------------------
+
+The second cut turns the detection node over so that a node at zero bias reads as not tripped, as
+DET does in the rise detector. The copy XMFD (1u/2u, about 0.13 uA idle at tt) feeds a 1:1 PMOS
+mirror (XMFM, XMFO, 2u/2u), and XMFO drives DETF against a sink of two VBNC units (XMFS1, XMFS2,
+0.3u/10u, 0.25 uA). DETF idles at VSS and rises once the copy's current doubles, and one inverter
+(XMF1N, XMF1P) takes DF low. The trip is set by a current ratio between two outputs of the same
+IBIAS, so it follows process and temperature. The idle current of the detector is the copy and its
+mirrored image, about 0.26 uA.
+
+A single inverter is used because three inverters kept the homotopy's tripped branch. At the large
+conductances of gmin stepping every inverter output is held near VSS, so with three stages DF
+started low with the slew tail on. With one stage, DF follows DETF directly. In a scratch copy of
+the loop bench's operating point (tt and ff at -40 C and 3.0 V, outputs at 0.2, 0.9 and 1.6 V),
+three inverters failed two of the six points and one inverter passed all six on dynamic gmin
+stepping. A mirror of 1u/2u then failed sf_cold at 0.2 V, and 2u/2u passed sf_cold, tt and ff at
+-40 C, but the full loop benches then failed ss_cold (gmin and source stepping both fail, and the
+transient operating point ends the run). The operating point is still open, and the result of each
+size shows that the search sits on a narrow margin rather than on a removed branch.
+
+The step bench figures of the second cut are given in the following table. They come from signoff
+sim on the schematic with the 1u/2u mirror, before the mirror was widened. fall_openings_rise
+counts DF trips from 5 us to 49.9 us, and fall_trip_mv is GATE at the DF edge over its level
+before the fall, so it includes the detector's delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fall_us
+     - fall_openings
+     - fall_openings_rise
+     - rise_us
+     - boost_openings
+     - overshoot_mv
+     - rearm_ratio
+     - fall_trip_mv
+   * - tt
+     - 1.76
+     - 1
+     - 0
+     - 1.85
+     - 1
+     - 17
+     - 0.924
+     - 84
+   * - ss_cold
+     - 1.89
+     - 1
+     - 0
+     - 2.24
+     - 1
+     - 6
+     - 0.914
+     - 65
+   * - ff_hot
+     - 2.28
+     - 1
+     - 0
+     - 2.99
+     - 1
+     - 47
+     - 0.933
+     - 105
+   * - sf_cold
+     - 1.86
+     - 1
+     - 0
+     - 2.13
+     - 1
+     - 9
+     - 0.912
+     - 68
+   * - fs_hot
+     - 1.66
+     - 1
+     - 0
+     - 2.96
+     - 1
+     - 39
+     - 0.934
+     - 104
+   * - ff, -40 C, 3.0 V
+     - 1.55
+     - 1
+     - 0
+     - 1.63
+     - 1
+     - 19
+     - 0.912
+     - 69
+   * - ss, 105 C, 3.0 V
+     - 2.05
+     - 1
+     - 0
+     - 2.18
+     - 1
+     - 18
+     - 0.934
+     - 96
+
+Every corner and both crossings settle the fall within 2.3 us, with one trip during the fall and
+none during the rise. The loop benches with the 2u/2u mirror give pm_deg of 58.9 to 65.6 degrees
+(loop) and 54.9 to 62.7 degrees (loop_tripped) at every run that reached its operating point. The
+offset, idle, hold, wake and startup benches were not run on the second cut.

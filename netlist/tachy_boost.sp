@@ -34,20 +34,24 @@ XMBL6 nb5   VBNC  nb6   VSS  sg13_hv_nmos w=0.3u l=10u   ng=1  $ same unit
 XMBLS nb6   SW    VSS   VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1  $ minimum, off at idle so no idle current
 XMBLC VSS   nb6   VSS   VSS  sg13_hv_nmos w=2u   l=2u    ng=1  $ 7 fF at 0 V takes a third off nb6's dip when SW falls
 
-* fall detector, a sixth of one second-stage part
-XMFD  nfd   GATE  VSS   VSS  sg13_hv_nmos w=2.6u l=2u    ng=1  $ L of the second stage, 0.34 uA idle at tt
-XMFDC DETF  VBNC  nfd   VSS  sg13_hv_nmos w=2u   l=0.45u ng=1  $ cascode, as XMDC
+* fall detector copy
+XMFD  nfd   GATE  VSS   VSS  sg13_hv_nmos w=1u   l=2u    ng=1  $ L of the second stage, 0.13 uA idle at tt
+XMFDC nfm   VBNC  nfd   VSS  sg13_hv_nmos w=2u   l=0.45u ng=1  $ cascode, as XMDC
 
-* fall source, three times the copy's idle current
-* The copy runs in moderate inversion, where tripling its current takes about 75 mV on GATE,
-* just below the 85 mV that GATE rises while the fall slews on the main tail.
-XMFS  nfs   VBP   VDD   VDD  sg13_hv_pmos w=4u   l=0.5u  ng=1  $ one reference unit, 1.0 uA
-XMFSC DETF  VBPC  nfs   VDD  sg13_hv_pmos w=1u   l=0.45u ng=1  $ small drain keeps DETF near 3 fF
+* copy mirror into DETF
+XMFM  nfm   nfm   VDD   VDD  sg13_hv_pmos w=2u   l=2u    ng=1  $ 4 um2, 1u/2u lost the sf_cold operating point
+XMFO  DETF  nfm   VDD   VDD  sg13_hv_pmos w=2u   l=2u    ng=1  $ 1:1 with XMFM
 
-* fall inverter pair
-XMF1N DFB   DETF  VSS   VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1
-XMF1P DFB   DETF  VDD   VDD  sg13_hv_pmos w=1u   l=0.45u ng=1  $ high threshold trips early
-XMF2N DF    DFB   VSS   VSS  sg13_hv_nmos w=1u   l=0.45u ng=1  $ strong pull-down, enables the tail at once
-XMF2P DF    DFB   VDD   VDD  sg13_hv_pmos w=0.5u l=0.45u ng=1
+* DETF sink, two VBNC units
+* DETF idles at VSS and rises only when the mirrored copy exceeds 0.25 uA, so a node at zero
+* bias reads as not tripped and the operating point search cannot start on the tripped branch.
+XMFS1 DETF  VBNC  VSS   VSS  sg13_hv_nmos w=0.3u l=10u   ng=1  $ unit of XMBN, 0.125 uA
+XMFS2 DETF  VBNC  VSS   VSS  sg13_hv_nmos w=0.3u l=10u   ng=1  $ second unit, trip at twice the idle copy
+
+* fall inverter
+* A single stage keeps DF high wherever the operating point search holds DETF near VSS. Three
+* stages let the homotopy start with DF low and the slew tail on, and it failed from there.
+XMF1N DF    DETF  VSS   VSS  sg13_hv_nmos w=1u   l=0.45u ng=1  $ strong pull-down, enables the tail at once
+XMF1P DF    DETF  VDD   VDD  sg13_hv_pmos w=0.5u l=0.45u ng=1  $ weak, sets the threshold low on DETF
 
 .ends tachy_boost
