@@ -20,6 +20,14 @@ XBST  gate pub vbp vbpc vbnc db sw df vdd 0 tachy_boost
 XWIRE gate pub db sw df 0 tachy_wires
 XLINE out far tachy_line
 
+* detector outputs held at their idle levels
+* The operating point search with the loop closed through LBRK can stop in a detector's
+* tripped state. At the true idle point these sources carry no current, which the
+* printed pin currents show, and the detectors have no small-signal gain there.
+VPDB  db    0     {vdd}
+VPSW  sw    0     0
+VPDF  df    0     {vdd}
+
 * loop break, closed at DC and open above 0.01 Hz
 LBRK  out   inn   1g
 CBRK  inn   src   1
@@ -31,6 +39,9 @@ let worst = 360
 foreach level 0.2 0.9 1.6
   alterparam vin=$level
   reset
+  op
+  let pin_na = 1e9 * (abs(i(vpdb)) + abs(i(vpsw)) + abs(i(vpdf)))
+  echo "pin_na_at_$level = $&pin_na"
   ac dec 40 100 100meg
   let gain = -v(out)/v(inn)
   let phase = 180 + 180/pi*cph(gain)
