@@ -19,6 +19,8 @@ SCHEDULES = {
     "startup":  [(0, 0), (60, 31)],
     "wake":     [(0, 31), (100, 0), (145, 31)],
     "select":   [(2 * code, code) for code in range(32)] + [(64, 0)],
+    "partial":  [(0, 0), (5, 16), (35, 17), (50, 19), (65, 23), (80, 19), (95, 17), (110, 16),
+                 (125, 0)],
     "sequence": [(30 * line, code) for line, code in
                  enumerate([0, 31, 0, 1, 0, 16, 15, 16, 9, 22, 31, 30])],
 }

@@ -308,3 +308,127 @@ On the same part of the sequence QN fell to -0.056 V (3u/2u gave -0.033 V), and 
 rise grew from 4.2 to 7.2 ns (10 to 90%). One `signoff sim` of the sequence and select benches at
 all five corners (schematic) then gave stress_excess_v of 0.056 to 0.071 V, missed_steps 0 and
 wrong_codes 0, also with VDD at 3.6 V and VDDL at 1.08 V.
+
+14 Release of the rise's boost
+==============================
+
+The detector closes the switch only once GATE has climbed back above the release level, and the
+loop drove GATE 0.24 to 0.35 V below its idle level during the boost. When the output arrived, GATE
+still had to climb 0.17 to 0.28 V, and the pull-up stayed boosted meanwhile. The partial bench
+(codes 0 to 16, then rising steps of one, two and four LSB and the same steps falling, then back
+to 0) measures the half-scale rise and the small steps. Before the change it gave a far-end
+overshoot of 57 mV at tt, 84 mV at ff_hot, 63 mV at ss and 105 C and 42 mV at sf_cold on the
+half-scale rise, with the pull-up peaking at 38 to 45 uA. The switch closed only after the far end
+had passed its final level by 6 to 50 mV.
+
+A floor on GATE's travel was chosen in preference to a release taken from the pair's balance,
+because the floor lives in the boost alone and keeps every port. While DB is low, the follower XMF
+sources current into GATE from VDD. Its gate VFL comes from a replica stack of 0.25 uA (four
+reference units in series) through XMFR, of the same size as XMF, and XMFC, a copy of one
+second-stage part. The floor is therefore set by current ratios and tracks idle GATE over process
+and temperature. The replica adds 0.25 uA to the quiescent current, and the floor is off at idle.
+A scratch deck with an ideal floor 0.15 V below idle GATE at ff_hot gave 25 mV, and a scratch deck
+that forced the release from the pair's balance through an ideal switch on DET stopped with
+"timestep too small" at the release, so that route was not pursued.
+
+The attempts are given in the following table. Every figure comes from `signoff sim` of the step
+and partial benches on the schematic without mismatch, at the five corners and at the crossings of
+ss at 105 C and of ff at -40 C and 3.0 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Attempt
+     - Result
+     - Outcome
+   * - 1: the floor (XMFS1 to XMFS4, XMFR, XMFC, XMFE, XMF)
+     - Half-scale overshoot 14 to 36 mV (36 mV at ff_hot), full-scale 17 to 25 mV, rise_us 2.39
+       to 4.38 us. The switch opened twice on the full-scale rise at tt, ss_cold, sf_cold and ff
+       at -40 C
+     - Cause traced to the bleed
+   * - 2: as 1 with a second coupling capacitor XCC2 of 0.12 pF
+     - One opening at every corner and crossing, results below
+     - Kept
+
+In attempt 1, the bleed lowered PUB by about 0.1 V a microsecond while GATE rested on the floor, so
+the pull-up grew to 42 uA at tt by the end of the full-scale slew. The output then slewed faster
+than the first stage allows, the current through Cc lifted GATE past the release level with the far
+end still 70 mV short, and the detector tripped again once the pull-up had dropped back (a scratch
+rerun of the step deck at tt with GATE, PUB, DET and SW saved). XCC2 doubles the capacitance on PUB,
+so the bleed ramps it half as fast, and raises the coupling ratio from 0.75 to 0.85.
+
+The results of attempt 2 are given in the following table (overshoot at the far end, in mV).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Corner
+     - Full scale
+     - rise_us
+     - rearm_ratio
+     - Half scale
+     - half_rise_us
+     - Four LSB
+   * - tt
+     - 16.1
+     - 2.65
+     - 0.924
+     - 27.9
+     - 2.69
+     - 31.1
+   * - ss_cold
+     - 11.4
+     - 2.86
+     - 0.914
+     - 18.6
+     - 1.71
+     - 24.5
+   * - ff_hot
+     - 26.5
+     - 3.60
+     - 0.933
+     - 40.7
+     - 2.92
+     - 40.6
+   * - sf_cold
+     - 13.1
+     - 2.79
+     - 0.912
+     - 21.2
+     - 2.45
+     - 26.3
+   * - fs_hot
+     - 23.6
+     - 3.60
+     - 0.934
+     - 38.2
+     - 2.94
+     - 38.9
+   * - ss, 105 C
+     - 20.2
+     - 3.94
+     - 0.934
+     - 35.6
+     - 3.31
+     - 37.5
+   * - ff, -40 C, 3.0 V
+     - 14.5
+     - 2.43
+     - 0.912
+     - 22.7
+     - 2.25
+     - 26.7
+
+The switch opens exactly once on the full-scale, the half-scale and the four-LSB rise at every
+corner and crossing, and never on the one-LSB and two-LSB rises (overshoot 4.9 to 7.7 mV and 12.2 to
+17.9 mV) or on the falling steps. GATE now stops 0.17 V (sf_cold) to 0.24 V (ff_hot) below its idle
+level, the pull-up peaks at 26 to 30 uA on the half-scale rise, and the switch closes while the far
+end is still 6 to 29 mV short of its level. The half-scale overshoot at ff_hot keeps 4.5 mV of
+margin to one LSB, without mismatch.
+
+The other benches hold at every corner on the schematic. The hold bench gives ratio_low of 1.03 to
+1.04 and ratio_high of 0.95 to 0.97, the wake bench a wake_ratio of 1.00, and the startup bench a
+rise_us of 2.65 to 3.60 us. The idle bench gives iq_ua 10.49 at tt. XCC2 adds 0.12 pF to GATE, and
+the loop bench gives pm_deg 58.4 at tt and 54.0 at ff_hot (58.8 and 54.3 before the change).

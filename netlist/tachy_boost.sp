@@ -34,4 +34,23 @@ XMBL6 nb5   VBNC  nb6   VSS  sg13_hv_nmos w=0.3u l=10u   ng=1  $ same unit
 XMBLS nb6   SW    VSS   VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1  $ minimum, off at idle so no idle current
 XMBLC VSS   nb6   VSS   VSS  sg13_hv_nmos w=2u   l=2u    ng=1  $ 7 fF at 0 V takes a third off nb6's dip when SW falls
 
+* ------------------------------------------------------------------------------
+* GATE floor while tripped
+* ------------------------------------------------------------------------------
+* XMF sources current into GATE while DB is low, so GATE stops about 0.2 V below its idle
+* level and has only that far to climb back to the release level once the output arrives.
+XMFS1 nf1   VBP   VDD   VDD  sg13_hv_pmos w=4u   l=0.5u  ng=1  $ four units in series, 0.25 uA
+XMFS2 nf2   VBP   nf1   VDD  sg13_hv_pmos w=4u   l=0.5u  ng=1  $ same unit
+XMFS3 nf3   VBP   nf2   VDD  sg13_hv_pmos w=4u   l=0.5u  ng=1  $ same unit
+XMFS4 VFL   VBP   nf3   VDD  sg13_hv_pmos w=4u   l=0.5u  ng=1  $ same unit
+XMFR  VFL   VFL   nfc   VSS  sg13_hv_nmos w=2u   l=2u    ng=1  $ replica of XMF, floor set by ratios
+XMFC  nfc   nfc   VSS   VSS  sg13_hv_nmos w=16u  l=2u    ng=2  $ one second-stage part, tracks GATE
+XMFE  nfe   DB    VDD   VDD  sg13_hv_pmos w=1u   l=0.45u ng=1  $ enable, XMF takes the drop
+XMF   nfe   VFL   GATE  VSS  sg13_hv_nmos w=2u   l=2u    ng=1  $ follower, 1 to 3 uA at the floor
+
+* The bleed lowers PUB by about 0.1 V a microsecond while GATE rests on the floor, and a
+* pull-up grown that far lifts GATE to the release level before the output arrives. The
+* second coupling capacitor halves that ramp.
+XCC2  PUB   GATE  cap_cmim w=9u  l=9u                       $ 0.12 pF, same as XCC1, k_c near 0.85
+
 .ends tachy_boost

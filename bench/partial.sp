@@ -1,0 +1,73 @@
+* half-scale and small rising steps of the channel through the line
+* ==============================================================================
+* partial.sp  boost release on half-scale and small steps, far end
+* ==============================================================================
+.include bench/rig.sp
+
+* supplies and reference
+VDD   vdd   0     {vdd}
+VDDO  vddo  0     {vdd}
+IREF  ib    0     1u
+
+.include bench/partial_codes.sp
+
+* input load of the other 479 channels on the used taps
+CT0   t0    0     34p
+CT15  t15   0     34p
+CT16  t16   0     34p
+CT17  t17   0     34p
+CT19  t19   0     34p
+CT23  t23   0     34p
+CT31  t31   0     34p
+
+.control
+save far out vdd v(xdut.gate) v(xdut.pub) v(xdut.sw) vddo#branch
+set filetype=binary
+tran 5n 160u
+write partial.raw far out v(xdut.gate) v(xdut.pub) v(xdut.sw) vddo#branch
+
+* half-scale rise, code 0 to 16 at 5 us, held 30 us
+meas tran half_level find v(far) at=34.9u
+meas tran half_peak  max v(far) from=5u to=34.9u
+let half_err = abs(v(far) - half_level) - 0.02
+meas tran half_end when half_err=0 cross=last from=5u to=34.9u
+let half_rise_us = (half_end - 5u) * 1e6
+let overshoot_mv = (half_peak - half_level) * 1000
+
+* small rising steps, each held 15 us
+meas tran level_1lsb find v(far) at=49.9u
+meas tran level_2lsb find v(far) at=64.9u
+meas tran level_4lsb find v(far) at=79.9u
+meas tran peak_1lsb  max v(far) from=35u to=49.9u
+meas tran peak_2lsb  max v(far) from=50u to=64.9u
+meas tran peak_4lsb  max v(far) from=65u to=79.9u
+let overshoot_1lsb_mv = (peak_1lsb - level_1lsb) * 1000
+let overshoot_2lsb_mv = (peak_2lsb - level_2lsb) * 1000
+let overshoot_4lsb_mv = (peak_4lsb - level_4lsb) * 1000
+
+* switch openings in each window
+let switch_gate = v(xdut.sw) / v(vdd)
+let points = length(time)
+let later = time[1,points-1]
+let opened = ((switch_gate[1,points-1] gt 0.5) - (switch_gate[0,points-2] gt 0.5)) gt 0.5
+let openings_half = mean(opened * (later gt 5u) * (later lt 34.9u)) * (points - 1)
+let openings_1lsb = mean(opened * (later gt 35u) * (later lt 49.9u)) * (points - 1)
+let openings_2lsb = mean(opened * (later gt 50u) * (later lt 64.9u)) * (points - 1)
+let openings_4lsb = mean(opened * (later gt 65u) * (later lt 79.9u)) * (points - 1)
+let openings_fall = mean(opened * (later gt 80u)) * (points - 1)
+let larger = (openings_1lsb + openings_2lsb + abs(openings_1lsb - openings_2lsb)) / 2
+let small_openings_max = (larger + openings_4lsb + abs(larger - openings_4lsb)) / 2
+
+echo "overshoot_mv = $&overshoot_mv"
+echo "half_rise_us = $&half_rise_us"
+echo "openings_half = $&openings_half"
+echo "openings_1lsb = $&openings_1lsb"
+echo "openings_2lsb = $&openings_2lsb"
+echo "openings_4lsb = $&openings_4lsb"
+echo "openings_fall = $&openings_fall"
+echo "overshoot_1lsb_mv = $&overshoot_1lsb_mv"
+echo "overshoot_2lsb_mv = $&overshoot_2lsb_mv"
+echo "overshoot_4lsb_mv = $&overshoot_4lsb_mv"
+echo "small_openings_max = $&small_openings_max"
+.endc
+.end
