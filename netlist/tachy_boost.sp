@@ -20,7 +20,7 @@ XMI2P SW    DB    VDD   VDD  sg13_hv_pmos w=1u   l=0.45u ng=1
 
 * bias switch and coupling capacitor
 XMSW  PUB   SW    VBP   VDD  sg13_hv_pmos w=0.5u l=0.45u ng=1  $ small, C_PUB stays low
-XCC1  PUB   GATE  cap_cmim w=9u  l=9u                       $ 0.12 pF, k_c near 0.75
+XCC1  PUB   GATE  cap_cmim w=9u  l=9u                       $ 0.12 pF, with XCC2 k_c near 0.85
 
 * PUB bleed, 20 nA while the switch is open
 * A late IBIAS can leave PUB stranded above VBP with the switch open. The bleed lowers
@@ -53,5 +53,24 @@ XMFS2 DETF  VBNC  VSS   VSS  sg13_hv_nmos w=0.3u l=10u   ng=1  $ second unit, tr
 * stages let the homotopy start with DF low and the slew tail on, and it failed from there.
 XMF1N DF    DETF  VSS   VSS  sg13_hv_nmos w=1u   l=0.45u ng=1  $ strong pull-down, enables the tail at once
 XMF1P DF    DETF  VDD   VDD  sg13_hv_pmos w=0.5u l=0.45u ng=1  $ weak, sets the threshold low on DETF
+
+* ------------------------------------------------------------------------------
+* GATE floor while tripped
+* ------------------------------------------------------------------------------
+* XMG sources current into GATE while DB is low, so GATE stops about 0.2 V below its idle
+* level and has only that far to climb back to the release level once the output arrives.
+XMGS1 ng1   VBP   VDD   VDD  sg13_hv_pmos w=4u   l=0.5u  ng=1  $ four units in series, 0.25 uA
+XMGS2 ng2   VBP   ng1   VDD  sg13_hv_pmos w=4u   l=0.5u  ng=1  $ same unit
+XMGS3 ng3   VBP   ng2   VDD  sg13_hv_pmos w=4u   l=0.5u  ng=1  $ same unit
+XMGS4 VFL   VBP   ng3   VDD  sg13_hv_pmos w=4u   l=0.5u  ng=1  $ same unit
+XMGR  VFL   VFL   ngc   VSS  sg13_hv_nmos w=2u   l=2u    ng=1  $ replica of XMG, floor set by ratios
+XMGC  ngc   ngc   VSS   VSS  sg13_hv_nmos w=16u  l=2u    ng=2  $ one second-stage part, tracks GATE
+XMGE  nge   DB    VDD   VDD  sg13_hv_pmos w=1u   l=0.45u ng=1  $ enable, XMG takes the drop
+XMG   nge   VFL   GATE  VSS  sg13_hv_nmos w=2u   l=2u    ng=1  $ follower, 1 to 3 uA at the floor
+
+* The bleed lowers PUB by about 0.1 V a microsecond while GATE rests on the floor, and a
+* pull-up grown that far lifts GATE to the release level before the output arrives. The
+* second coupling capacitor halves that ramp.
+XCC2  PUB   GATE  cap_cmim w=9u  l=9u                       $ 0.12 pF, same as XCC1, k_c near 0.85
 
 .ends tachy_boost
