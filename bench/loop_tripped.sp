@@ -22,11 +22,12 @@ XWIRE gate pub db sw df 0 tachy_wires
 XLINE out far tachy_line
 
 * forced boost state
-* The sources overpower the boost's inverters. DB at VSS turns the slew tail on, and SW at
-* VDD opens the switch and bypasses the degeneration (the rise tripped) or at VSS leaves
-* only the slew tail on.
-VDB   db    0     0
+* The sources overpower the boost's inverters. With the rise tripped, DB at VSS turns on
+* the slew tail and the GATE floor, and SW at VDD opens the switch and bypasses the
+* degeneration. With the fall tripped, DF at VSS turns on the slew tail alone.
+VDB   db    0     {(1 - sw_high) * vdd}
 VSW   sw    0     {sw_high * vdd}
+VDF   df    0     {sw_high * vdd}
 
 * PUB held at VBP at DC only, so that it floats on the coupling capacitor while the switch is open
 LPUB  pub   vbp   1g

@@ -21,10 +21,10 @@ CT23  t23   0     34p
 CT31  t31   0     34p
 
 .control
-save far out vdd v(xdut.gate) v(xdut.pub) v(xdut.sw) vddo#branch
+save far out vdd v(xdut.gate) v(xdut.pub) v(xdut.sw) v(xdut.df) vddo#branch
 set filetype=binary
 tran 5n 160u
-write partial.raw far out v(xdut.gate) v(xdut.pub) v(xdut.sw) vddo#branch
+write partial.raw far out v(xdut.gate) v(xdut.pub) v(xdut.sw) v(xdut.df) vddo#branch
 
 * half-scale rise, code 0 to 16 at 5 us, held 30 us
 meas tran half_level find v(far) at=34.9u
@@ -58,6 +58,25 @@ let openings_fall = mean(opened * (later gt 80u)) * (points - 1)
 let larger = (openings_1lsb + openings_2lsb + abs(openings_1lsb - openings_2lsb)) / 2
 let small_openings_max = (larger + openings_4lsb + abs(larger - openings_4lsb)) / 2
 
+* half-scale fall, code 16 to 0 at 125 us
+meas tran fall_level find v(far) at=159.9u
+meas tran fall_dip   min v(far) from=125u to=159.9u
+let fall_err = abs(v(far) - fall_level) - 0.02
+meas tran fall_end when fall_err=0 cross=last from=125u to=159.9u
+let half_fall_us = (fall_end - 125u) * 1e6
+let undershoot_mv = (fall_level - fall_dip) * 1000
+
+* fall detector trips in each window
+let fall_gate = v(xdut.df) / v(vdd)
+let tripped = ((fall_gate[1,points-1] lt 0.5) - (fall_gate[0,points-2] lt 0.5)) gt 0.5
+let fall_trips_rise = mean(tripped * (later gt 5u) * (later lt 79.9u)) * (points - 1)
+let fall_trips_4lsb = mean(tripped * (later gt 80u) * (later lt 94.9u)) * (points - 1)
+let fall_trips_2lsb = mean(tripped * (later gt 95u) * (later lt 109.9u)) * (points - 1)
+let fall_trips_1lsb = mean(tripped * (later gt 110u) * (later lt 124.9u)) * (points - 1)
+let fall_trips_half = mean(tripped * (later gt 125u)) * (points - 1)
+let larger = (fall_trips_1lsb + fall_trips_2lsb + abs(fall_trips_1lsb - fall_trips_2lsb)) / 2
+let small_fall_trips_max = (larger + fall_trips_4lsb + abs(larger - fall_trips_4lsb)) / 2
+
 echo "overshoot_mv = $&overshoot_mv"
 echo "half_rise_us = $&half_rise_us"
 echo "openings_half = $&openings_half"
@@ -69,5 +88,13 @@ echo "overshoot_1lsb_mv = $&overshoot_1lsb_mv"
 echo "overshoot_2lsb_mv = $&overshoot_2lsb_mv"
 echo "overshoot_4lsb_mv = $&overshoot_4lsb_mv"
 echo "small_openings_max = $&small_openings_max"
+echo "half_fall_us = $&half_fall_us"
+echo "undershoot_mv = $&undershoot_mv"
+echo "fall_trips_rise = $&fall_trips_rise"
+echo "fall_trips_4lsb = $&fall_trips_4lsb"
+echo "fall_trips_2lsb = $&fall_trips_2lsb"
+echo "fall_trips_1lsb = $&fall_trips_1lsb"
+echo "fall_trips_half = $&fall_trips_half"
+echo "small_fall_trips_max = $&small_fall_trips_max"
 .endc
 .end

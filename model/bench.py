@@ -53,6 +53,7 @@ def parameters(runner, text, vdd):
     return {
         "first": blocks.first_stage(runner, vdd, codes["levels"][-1]),
         "second": blocks.second_stage(runner, vdd),
+        "floor": blocks.floor_current(runner, vdd),
         "grid_inn": blocks.GRID_INN, "grid_gate": blocks.GRID_GATE,
         "grid_out": blocks.GRID_OUT, "grid_second_gate": blocks.GRID_SECOND_GATE,
         "rz": blocks.resistance(runner, text, ("gate", "nz")),

@@ -153,6 +153,26 @@ wrdata second_pullup.txt i(vo)
     return {"sink": sink, "pullup": pullup[:, keep], "pub_grid": GRID_PUB[keep]}
 
 
+def floor_current(runner, vdd):
+    """Current the boost's GATE floor sources into GATE over GATE, the rise tripped."""
+    body = BIAS + f"""
+VG    gate  0     0.6
+VDB   db    0     0
+VSW   sw    0     {vdd}
+VPU   pub   0     {vdd - 0.8}
+XBST  gate pub vbp vbpc vbnc db sw df vdd 0 tachy_boost
+"""
+    control = f"""
+dc {sweep("VG", GRID_GATE)}
+wrdata floor.txt i(vg)
+"""
+    runner.run("floor", body, control)
+    table = read_table(runner.path("floor.txt"), 1)
+    if table.shape[0] != len(GRID_GATE):
+        raise SpiceError(f"{table.shape[0]} points of the floor sweep, not {len(GRID_GATE)}")
+    return table[:, 1]
+
+
 # ------------------------------------------------------------------------------
 # Node capacitances at 10 kHz
 # ------------------------------------------------------------------------------

@@ -42,15 +42,15 @@ class Buffer:
     """Node equations of the two-stage buffer, its boost and the data line.
 
     States: GATE, the voltage across Cc, OUT, the line nodes, PUB.
-    GATE:  C_G dV_G/dt = -I_1(V_INN, V_G, boosted) - I_Z
+    GATE:  C_G dV_G/dt = -I_1(V_INN, V_G, boosted) + I_F(V_G, boosted) - I_Z
     Cc:    C_C dV_C/dt = I_Z,   I_Z = (V_G - V_OUT - V_C) / R_Z
     OUT:   C_O dV_O/dt = I_PU(V_PUB, V_O) - I_N(V_G, V_O) + I_Z - (V_O - V_1) / R_1
     PUB:   held at VBP through the switch, or, once the switch's edge has kicked it,
            moved by k_C dV_G/dt + k_D dV_O/dt while the switch is open, less the
            bleed once its stack has run down
     The switch opens a delay after GATE falls below the detector's trip level and
-    closes a delay after GATE rises above its release level; the slew tail and the
-    degeneration bypass follow the switch.
+    closes a delay after GATE rises above its release level; the slew tail, the
+    degeneration bypass and the GATE floor I_F follow the switch.
     """
 
     def __init__(self, parameters):
@@ -68,6 +68,8 @@ class Buffer:
         self.pullup = RegularGridInterpolator(
             (p["grid_out"], p["second"]["pub_grid"]), p["second"]["pullup"],
             bounds_error=False, fill_value=None)
+        self.floor = (np.asarray(p["grid_gate"], dtype=float),
+                      np.asarray(p["floor"], dtype=float))
         self.line_r = np.asarray(p["line_r"], dtype=float)
         self.line_c = np.asarray(p["line_c"], dtype=float)
         self.sections = len(self.line_r)
@@ -88,7 +90,8 @@ class Buffer:
                                   min(max(pub, p["second"]["pub_grid"][0]),
                                       p["second"]["pub_grid"][-1]))))
 
-        d_gate = (-first - zero) / p["c_gate"]
+        floor = float(np.interp(gate, *self.floor)) if boosted else 0.0
+        d_gate = (-first + floor - zero) / p["c_gate"]
         d_miller = zero / p["c_miller"]
         nodes = np.concatenate(([out], line))
         currents = (nodes[:-1] - nodes[1:]) / self.line_r

@@ -35,18 +35,17 @@ XMBLS nb6   SW    VSS   VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1  $ minimum, off at
 XMBLC VSS   nb6   VSS   VSS  sg13_hv_nmos w=2u   l=2u    ng=1  $ 7 fF at 0 V takes a third off nb6's dip when SW falls
 
 * fall detector copy
-XMFD  nfd   GATE  VSS   VSS  sg13_hv_nmos w=1u   l=2u    ng=1  $ L of the second stage, 0.13 uA idle at tt
+XMFD  nfd   GATE  VSS   VSS  sg13_hv_nmos w=2u   l=2u    ng=1  $ L of the second stage, 0.26 uA idle, 3.5 mV sigma
 XMFDC nfm   VBNC  nfd   VSS  sg13_hv_nmos w=2u   l=0.45u ng=1  $ cascode, as XMDC
 
 * copy mirror into DETF
 XMFM  nfm   nfm   VDD   VDD  sg13_hv_pmos w=2u   l=2u    ng=1  $ 4 um2, 1u/2u lost the sf_cold operating point
 XMFO  DETF  nfm   VDD   VDD  sg13_hv_pmos w=2u   l=2u    ng=1  $ 1:1 with XMFM
 
-* DETF sink, two VBNC units
-* DETF idles at VSS and rises only when the mirrored copy exceeds 0.25 uA, so a node at zero
+* DETF sink, four VBNC units
+* DETF idles at VSS and rises only when the mirrored copy exceeds 0.5 uA, so a node at zero
 * bias reads as not tripped and the operating point search cannot start on the tripped branch.
-XMFS1 DETF  VBNC  VSS   VSS  sg13_hv_nmos w=0.3u l=10u   ng=1  $ unit of XMBN, 0.125 uA
-XMFS2 DETF  VBNC  VSS   VSS  sg13_hv_nmos w=0.3u l=10u   ng=1  $ second unit, trip at twice the idle copy
+XMFS  DETF  VBNC  VSS   VSS  sg13_hv_nmos w=1.2u l=10u   ng=4  $ four units of XMBN, 0.5 uA, trip near twice the idle copy
 
 * fall inverter
 * A single stage keeps DF high wherever the operating point search holds DETF near VSS. Three
@@ -65,7 +64,7 @@ XMGS3 ng3   VBP   ng2   VDD  sg13_hv_pmos w=4u   l=0.5u  ng=1  $ same unit
 XMGS4 VFL   VBP   ng3   VDD  sg13_hv_pmos w=4u   l=0.5u  ng=1  $ same unit
 XMGR  VFL   VFL   ngc   VSS  sg13_hv_nmos w=2u   l=2u    ng=1  $ replica of XMG, floor set by ratios
 XMGC  ngc   ngc   VSS   VSS  sg13_hv_nmos w=16u  l=2u    ng=2  $ one second-stage part, tracks GATE
-XMGE  nge   DB    VDD   VDD  sg13_hv_pmos w=1u   l=0.45u ng=1  $ enable, XMG takes the drop
+XMGE  nge   SW    VDD   VSS  sg13_hv_nmos w=1u   l=2u    ng=1  $ enable on SW, so the floor waits for a whole trip
 XMG   nge   VFL   GATE  VSS  sg13_hv_nmos w=2u   l=2u    ng=1  $ follower, 1 to 3 uA at the floor
 
 * The bleed lowers PUB by about 0.1 V a microsecond while GATE rests on the floor, and a
