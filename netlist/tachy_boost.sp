@@ -56,7 +56,7 @@ XMF1P DF    DETF  VDD   VDD  sg13_hv_pmos w=0.5u l=0.45u ng=1  $ weak, sets the 
 * ------------------------------------------------------------------------------
 * GATE floor while tripped
 * ------------------------------------------------------------------------------
-* XMG sources current into GATE while DB is low, so GATE stops about 0.2 V below its idle
+* XMG sources current into GATE while SW is high, so GATE stops about 0.2 V below its idle
 * level and has only that far to climb back to the release level once the output arrives.
 XMGS1 ng1   VBP   VDD   VDD  sg13_hv_pmos w=4u   l=0.5u  ng=1  $ four units in series, 0.25 uA
 XMGS2 ng2   VBP   ng1   VDD  sg13_hv_pmos w=4u   l=0.5u  ng=1  $ same unit
@@ -64,7 +64,7 @@ XMGS3 ng3   VBP   ng2   VDD  sg13_hv_pmos w=4u   l=0.5u  ng=1  $ same unit
 XMGS4 VFL   VBP   ng3   VDD  sg13_hv_pmos w=4u   l=0.5u  ng=1  $ same unit
 XMGR  VFL   VFL   ngc   VSS  sg13_hv_nmos w=2u   l=2u    ng=1  $ replica of XMG, floor set by ratios
 XMGC  ngc   ngc   VSS   VSS  sg13_hv_nmos w=16u  l=2u    ng=2  $ one second-stage part, tracks GATE
-XMGE  nge   SW    VDD   VSS  sg13_hv_nmos w=1u   l=2u    ng=1  $ enable on SW, so the floor waits for a whole trip
+XMGE  VDD   SW    nge   VSS  sg13_hv_nmos w=1u   l=2u    ng=1  $ enable on SW, so the floor waits for a whole trip
 XMG   nge   VFL   GATE  VSS  sg13_hv_nmos w=2u   l=2u    ng=1  $ follower, 1 to 3 uA at the floor
 
 * The bleed lowers PUB by about 0.1 V a microsecond while GATE rests on the floor, and a
