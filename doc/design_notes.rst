@@ -536,6 +536,20 @@ none during the rise. The loop benches with the 2u/2u mirror give pm_deg of 58.9
 (loop) and 54.9 to 62.7 degrees (loop_tripped) at every run that reached its operating point. The
 offset, idle, hold, wake and startup benches were not run on the second cut.
 
+The operating point that the second cut left open was traced to the loop bench. Its search stopped
+in the rise detector's tripped state, with GATE near VSS, PUB bled low and OUT at VDD, a state
+that is no solution of the circuit. A shunt of 1 TOhm on every node cured one corner and broke
+another. The loop bench now holds DB, SW and DF at their idle levels by sources and prints their
+current, which is 1.1 nA or less at every corner, so the held point is the circuit's own. The
+phase margin equals that of the free run wherever both converge (64.72 and 64.72 degrees at tt).
+
+The review of the change (design review G2) found the trip of 27 to 40 mV too close to a held code
+under mismatch. The copy is now 2u/2u (3.5 mV sigma) against four VBNC units, and the boost's own
+bench gives a trip of 37 to 45 mV over the five corners. A sink of six units gave 63 to 82 mV,
+too close to the 85 mV that GATE rises on the tail alone. The final schematic run (step bench,
+five corners and both crossings) gives fall_us of 1.59 to 2.50 us, one trip a fall and none during
+the rise. The idle current at tt is 11.06 uA with the fall detector and the floor reference.
+
 15 Release of the rise's boost
 ==============================
 
@@ -659,3 +673,12 @@ The other benches hold at every corner on the schematic. The hold bench gives ra
 1.04 and ratio_high of 0.95 to 0.97, the wake bench a wake_ratio of 1.00, and the startup bench a
 rise_us of 2.65 to 3.60 us. The idle bench gives iq_ua 10.49 at tt. XCC2 adds 0.12 pF to GATE, and
 the loop bench gives pm_deg 58.4 at tt and 54.0 at ff_hot (58.8 and 54.3 before the change).
+
+The boost's own bench (boost_trip, a slow GATE ramp through 1 MOhm) stopped short of the trip at
+ff_hot and fs_hot with this floor. The floor's enable hung on DB, which sagged to 3.0 V as DET
+rose, so XMGE half conducted and XMG held GATE 92 mV below idle, above the trip. The enable is now
+an NMOS on SW, so the floor waits for a whole trip, and the bench trips at 62 to 92 mV again. A
+longer PMOS enable on DB, tried first, did not help. The final schematic run gives a full-scale
+overshoot of 6.5 to 21.2 mV, a half-scale overshoot of 11.2 to 36.5 mV and rise_us of 2.47 to
+3.45 us over the five corners and both crossings, with one opening on the four-LSB rise and none
+on one and two LSB.
