@@ -7,7 +7,11 @@ about 10 uA. The channel is the lower half of a dot-inversion driver and spans 0
 buffer is a two-stage Miller amplifier whose class-A pull-up is boosted by a slew-sense detector
 while the output rises, after "A High Slew-rate Two-stage Op-amp for TFT-LCD Driver ICs". While the
 detector is tripped it also adds a slewing tail to the input pair and bypasses the load's
-degeneration, so the first stage can take the larger displacement current of the Miller capacitor.
+degeneration, so the first stage can take the larger displacement current of the Miller capacitor,
+and a floor holds GATE about 0.2 V below its idle level, so the boost ends as the output arrives.
+A second detector, its mirror, adds the same slewing tail while GATE stands above its idle level,
+so the fall is boosted too. Every bias current is built from copies of one mirror unit and is a
+fixed ratio of the column's reference.
 
 ## 1 Block diagram
 
@@ -20,12 +24,13 @@ degeneration, so the first stage can take the larger displacement current of the
  REFL --+   (shared by the column)                                   |
                                                                      v
  IBIAS --> tachy_bias --- VBP, VBPC, VBNC -----------------> tachy_buffer ===== tachy_boost
-                                                                |     GATE, PUB, DB, SW
+                                                                |     GATE, PUB, DB, SW, DF
                                                                 OUT ---> data line (4 kOhm, 40 pF)
 ```
 
 Each analog block is one SPICE subcircuit in netlist/; tachy_channel joins bias, five level
-shifters, tree, buffer and boost. The buffer and the boost are also drawn (layout/draw.py). The line
+shifters, tree, buffer and boost, and tachy_wires holds the estimated routes between the two drawn
+cells. The buffer and the boost are also drawn (layout/draw.py). The line
 latch is SystemVerilog (rtl/tachy_latch.sv), synthesised onto the kit's standard cells by
 netlist/latch_cells.py for the sequence bench and taken through the kit's stock OpenROAD flow by
 flow/run.sh. The error and settling model is in model/. The benches are plain ngspice decks in
