@@ -292,60 +292,71 @@ mismatch as a Pelgrom coefficient in percent micrometres, which is an estimate, 
 5 Boost
 =======
 
-The boost acts once on every rising step. The far end, GATE, PUB, the switch gate SW and the
-pull-up current of the step at tt (extracted) run as follows:
+The boost acts once on every rising step of four LSB or more, and the fall detector once on every
+falling step of four LSB or more. The far end, GATE, PUB, the switch gate SW, the fall detector's
+output DF and the pull-up current run as follows on the full-scale steps at tt. The figures come from
+a copy of the step bench's final schematic run at tt and ff_hot that also writes GATE, PUB, SW, DF
+and the pull-up current (``signoff sim signoff/channel.toml step partial --schematic --samples 0``).
 
-- For about 0.45 us after the code edge, GATE falls at about I_tail/(C_GATE + Cc) while the
-  far end has barely moved.
-- The detector trips 76 mV below GATE's idle level, and SW rises 125 ns later. The switch's
-  own edge lifts PUB by about 15 mV as it opens.
-- GATE then drives PUB down through the coupling capacitor, and the pull-up current rises from
-  7.4 uA to 48.7 uA. The slewing tail and the degeneration bypass let the first stage take
-  the larger displacement current of Cc, so the far end slews at 0.99 V/us.
-- While the switch is open the bleed draws 20 nA from PUB, but only 0.5 us after the
-  opening, once its stack has run down.
-- As the far end nears its level, the pair comes back into balance, GATE rises past the release
-  level and the switch closes. PUB returns to VBP within a few nanoseconds, and the pull-up
-  re-arms at 0.92 of its idle current. The far end overshoots by 46 mV and settles
-  within 20 mV at 3.07 us.
+- After the code edge GATE falls from its idle 0.638 V, and the detector opens the switch 0.30 us
+  after the edge (0.35 us at ff_hot). GATE then drives PUB down through the coupling capacitors,
+  and the pull-up current rises from 7.4 uA to 35 uA while the slewing tail and the degeneration
+  bypass let the first stage take the larger displacement current of Cc.
+- The floor holds GATE at 0.435 V (0.274 V at ff_hot), about 0.2 V below its idle level, so the
+  pull-up is not boosted further and GATE has little way back.
+- The switch closes 2.33 us after the edge (2.38 us at ff_hot) with the far end still 66 mV (44 mV)
+  short of its level, so the boost has ended before the output arrives. The far end then
+  overshoots by 10.7 mV (21.2 mV) and settles within 20 mV at 2.71 us (3.45 us).
+- On the fall GATE rises from its idle level, DF goes low 0.20 us after the edge and adds the
+  slewing tail, and DF returns high 2.03 us after the edge (1.95 us at ff_hot) once the far end has
+  passed its level by 8 mV (22 mV). The far end settles within 20 mV at 1.79 us (2.50 us).
+- On the half-scale rise the pull-up peaks at 28 uA and the switch closes with the far end 26 mV
+  (12 mV) short. Steps of one and two LSB trip neither detector, and steps of four LSB trip each
+  once (pull-up peak 11.6 uA at tt).
 
-The following table gives the rising settling time with the boost and with a copy whose detector is
-held off (``make boost-off``, schematic, doc/boost.csv).
+The following table gives the rising and falling settling times with the boost and with a copy whose
+detectors are both held off (``make boost-off``, schematic, doc/boost.csv).
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 16 16 16 14 16 16
 
    * - Corner
-     - With the boost
-     - Boost held off
+     - Rise, boost
+     - Rise, held off
      - Speed-up
-     - Openings
+     - Fall, boost
+     - Fall, held off
    * - tt
-     - 2.95 us
-     - 11.44 us
-     - 3.88
-     - 1
+     - 2.71 us
+     - 11.36 us
+     - 4.20
+     - 1.79 us
+     - 4.47 us
    * - ss_cold
-     - 2.19 us
-     - 12.19 us
-     - 5.57
-     - 1
+     - 2.92 us
+     - 12.00 us
+     - 4.10
+     - 1.93 us
+     - 4.90 us
    * - ff_hot
-     - 3.03 us
-     - 10.75 us
-     - 3.54
-     - 1
+     - 3.45 us
+     - 10.78 us
+     - 3.12
+     - 2.50 us
+     - 4.06 us
    * - sf_cold
-     - 2.78 us
-     - 11.34 us
-     - 4.08
-     - 1
+     - 2.83 us
+     - 11.83 us
+     - 4.18
+     - 1.90 us
+     - 4.84 us
    * - fs_hot
-     - 2.77 us
-     - 10.61 us
-     - 3.83
-     - 1
+     - 2.58 us
+     - 10.97 us
+     - 4.26
+     - 1.69 us
+     - 4.12 us
 
 6 Main curves
 =============

@@ -81,17 +81,17 @@ capacitor typo in the netlist and the layout script (phase_margin), two swapped 
 tree (select_codes), a string segment typed ten times too long (error_budget) and a hold register
 enabled by SEL (latch_bench).
 
-The speed of the boost is judged against a copy with the detector held off (make boost-off, step
-bench, schematic). The following table gives the rising settling time of both and the speed-up,
-from doc/boost.csv.
+The speed of the boost is judged against a copy with both detectors held off (make boost-off, step
+bench, schematic). The following table gives the rising and falling settling times of both and the
+rise's speed-up, from doc/boost.csv.
 
-| Corner | With the boost | Boost held off | Speed-up |
-|---|---|---|---|
-| tt | 2.95 us | 11.44 us | 3.88 |
-| ss_cold | 2.19 us | 12.19 us | 5.57 |
-| ff_hot | 3.03 us | 10.75 us | 3.54 |
-| sf_cold | 2.78 us | 11.34 us | 4.08 |
-| fs_hot | 2.77 us | 10.61 us | 3.83 |
+| Corner | Rise, boost | Rise, held off | Speed-up | Fall, boost | Fall, held off |
+|---|---|---|---|---|---|
+| tt | 2.71 us | 11.36 us | 4.20 | 1.79 us | 4.47 us |
+| ss_cold | 2.92 us | 12.00 us | 4.10 | 1.93 us | 4.90 us |
+| ff_hot | 3.45 us | 10.78 us | 3.12 | 2.50 us | 4.06 us |
+| sf_cold | 2.83 us | 11.83 us | 4.18 | 1.90 us | 4.84 us |
+| fs_hot | 2.58 us | 10.97 us | 4.26 | 1.69 us | 4.12 us |
 
 The far end at every corner with and without the boost (make boost-off) is shown below.
 
