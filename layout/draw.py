@@ -128,13 +128,17 @@ class Drawing:
         self.pins[f"{name}.1"] = (first, "M1", ends[0])
         self.pins[f"{name}.2"] = (second, "M1", ends[1])
 
-    def capacitor(self, name, top, bottom, size, x, y):
+    def capacitor(self, name, top, bottom, size, x, y, stacks=True):
         """MIM with its top plate brought out on the left and its bottom plate below, both to Metal3."""
         self.pcell("cmim", size, x, y)
         side = float(size["w"].rstrip("u"))
         stack = {"vn_columns": 2, "vn_rows": 2, "vt1_columns": 1, "vt1_rows": 1}
         middle = y + side / 2
         self.shape("TM1", box(x - 3.5, middle - 1.0, x + 1.0, middle + 1.0))
+
+        # a parallel capacitor whose top stub lands on its neighbour's plate
+        if not stacks:
+            return
         self.pcell("via_stack", dict(stack, b_layer="Metal3", t_layer="TopMetal1"), x - 2.7, middle)
         self.pins[f"{name}.T"] = (top, "M3", box(x - 3.05, middle - 0.3, x - 2.35, middle + 0.3))
         self.shape("M5", box(x + 1.0, y - 3.0, x + 2.4, y))
@@ -272,6 +276,7 @@ BUFFER_DEVICES = [
     ("XMTX",   "pmosHV", "ntx",   "VBP",    "VDD",   mos_size("8u", "0.5u", 2),        (35.47, PX)),
     ("DXR",    "pmosHV", "VDD",   "VDD",    "VDD",   PULLUP,                           (38.53, PX), {"tie": "right"}),
     ("XMTE",   "pmosHV", "ntail", "BOOSTN", "ntx",   mos_size("4u", "0.45u"),          (41.43, PX), DOWN),
+    ("XMTF",   "pmosHV", "ntail", "FALLN",  "ntx",   mos_size("4u", "0.45u"),          (43.63, PX), DOWN),
 
     # degeneration bypass, one switch under each resistor
     ("XMBA",   "nmosHV", "nsa",   "BOOST",  "VSS",   mos_size("2u", "0.45u"),          (3.00,  N2), {"gate_side": "bottom"}),
@@ -291,7 +296,7 @@ BUFFER_RESISTORS = [
     # name     first    second  size                                    x      y
     ("XRLA",   "VSS",   "nsa",  {"w": "1u",   "l": "63u", "b": 5},      0.0,   8.6),
     ("XRLB",   "VSS",   "nsb",  {"w": "1u",   "l": "63u", "b": 5},      8.5,   8.6),
-    ("XRZ",    "GATE",  "nz",   {"w": "0.5u", "l": "57u", "b": 0},      17.0,  3.0),
+    ("XRZ",    "GATE",  "nz",   {"w": "0.5u", "l": "47.5u", "b": 1},    17.0,  3.0),
 ]
 
 BUFFER_CAPACITORS = [
@@ -353,6 +358,7 @@ BUFFER_NETS = {
         ("M2", (36.86, 46.0), (36.86, "XMT3.D"), (36.86, "XMPA1.S"), (36.86, "XMPB2.S")),
         ("M3", (36.86, 46.0), (41.7, 46.0)),
         ("M2", (41.7, "XMTE.D"), (41.7, 46.0)),
+        ("M1", "XMTE.D", "XMTF.D"),
     ],
     "nt1": [
         ("M1", "XMT1.D", "XMT2.S"),
@@ -362,6 +368,7 @@ BUFFER_NETS = {
     ],
     "ntx": [
         ("M2", (37.3, "XMTX.D"), "XMTE.S"),
+        ("M1", "XMTE.S", "XMTF.S"),
     ],
     "VBP": [
         ("M1", "XMT1.G", "XMT3.G"),
@@ -398,7 +405,9 @@ BUFFER_NETS = {
         ("M2", (54.9, "XMU.D"), (54.9, 11.0)),
     ],
     "nz": [
-        ("M3", "XRZ.2", ("XCC.T", "XRZ.2"), "XCC.T"),
+        ("M3", "XRZ.2", (60.3, "XRZ.2")),
+        ("M4", (60.3, "XRZ.2"), (60.3, 31.0)),
+        ("M3", (60.3, 31.0), "XCC.T"),
     ],
 }
 
@@ -410,6 +419,7 @@ BUFFER_LABELS = [
     ("PUB",    "XMU.G",  "M1"),
     ("VBP",    "XMT3.G", "M1"),
     ("BOOSTN", "XMTE.G", "M1"),
+    ("FALLN",  "XMTF.G", "M1"),
     ("BOOST",  (7.7, "XMBA.G"), "M1"),
     ("VDD",    "NTOP",   "M1"),
     ("VDDO",   "NTAPO",  "M1"),
@@ -430,14 +440,18 @@ BUFFER_WELLS = [
 # ==============================================================================
 STARVED = mos_size("4u", "0.5u")
 BLEED   = mos_size("0.3u", "10u")
+COPY    = mos_size("2u", "2u")
+MIRROR  = mos_size("2u", "2u")
 
 # rows (active bottom)
-NA, NB, NC, PA = 4.0, 17.0, 21.0, 27.5
+NA, NB, NC, NR, PA, NT = 4.0, 17.0, 21.0, 17.0, 27.5, 38.0
+LOW = {"drain_side": "bottom", "gate_side": "bottom"}
 
 BOOST_DEVICES = [
     # name     pcell     drain   gate    source  size                              place           options
-    # detector copy between dummies, cascode, inverter, bleed switch and bleed capacitor
-    ("DAL",    "nmosHV", "VSS",  "VSS",  "VSS",  STAGE,                            (2.00,  NA)),
+    # detector copy and floor reference between dummies, cascode, inverter, bleed switch and capacitor
+    ("DAL",    "nmosHV", "VSS",  "VSS",  "VSS",  STAGE,                            (-4.06, NA)),
+    ("XMGC",   "nmosHV", "ngc",  "ngc",  "VSS",  mos_size("16u", "2u", 2),         (-0.38, NA)),
     ("XMD",    "nmosHV", "nd",   "GATE", "VSS",  mos_size("16u", "2u", 2),         (5.68,  NA)),
     ("DAR",    "nmosHV", "VSS",  "VSS",  "VSS",  STAGE,                            (11.74, NA), {"tie": "right"}),
     ("XMDC",   "nmosHV", "DET",  "VBNC", "nd",   mos_size("2u", "0.45u"),          (17.00, 10.0), DOWN),
@@ -454,6 +468,14 @@ BOOST_DEVICES = [
     ("XMBL5",  "nmosHV", "nb4",  "VBNC", "nb5",  BLEED,                            (13.68, NC)),
     ("XMBL6",  "nmosHV", "nb5",  "VBNC", "nb6",  BLEED,                            (2.00,  NC)),
 
+    # fall detector copy and GATE floor between dummies, right of the bleed, then the floor enable
+    ("DFL",    "nmosHV", "VSS",  "VSS",  "VSS",  COPY,                             (38.50, NR)),
+    ("XMFD",   "nmosHV", "nfd",  "GATE", "VSS",  COPY,                             (42.18, NR),    LOW),
+    ("XMG",    "nmosHV", "nge",  "VFL",  "GATE", COPY,                             (45.86, NR)),
+    ("XMGR",   "nmosHV", "VFL",  "VFL",  "ngc",  COPY,                             (49.54, NR)),
+    ("DFR",    "nmosHV", "VSS",  "VSS",  "VSS",  COPY,                             (53.22, NR),    {"tie": "right"}),
+    ("XMGE",   "nmosHV", "VDD",  "SW",   "nge",  mos_size("1u", "2u"),             (57.60, NR)),
+
     # starved source in series between dummies, then cascode, inverters and bias switch
     ("DSL",    "pmosHV", "VDD",  "VDD",  "VDD",  STARVED,                          (2.00,  PA)),
     ("XMS1",   "pmosHV", "ns1",  "VBP",  "VDD",  STARVED,                          (4.18,  PA)),
@@ -463,27 +485,62 @@ BOOST_DEVICES = [
     ("XMI1P",  "pmosHV", "DB",   "DET",  "VDD",  mos_size("0.3u", "0.45u"),        (20.00, PA)),
     ("XMI2P",  "pmosHV", "SW",   "DB",   "VDD",  mos_size("1u", "0.45u"),          (22.20, PA)),
     ("XMSW",   "pmosHV", "PUB",  "SW",   "VBP",  mos_size("0.5u", "0.45u"),        (24.40, PA)),
+
+    # floor source, four units in series between dummies, drains alternating so each joint is one bar
+    ("DGL",    "pmosHV", "VDD",  "VDD",  "VDD",  STARVED,                          (28.80, PA)),
+    ("XMGS1",  "pmosHV", "ng1",  "VBP",  "VDD",  STARVED,                          (30.98, PA)),
+    ("XMGS2",  "pmosHV", "ng2",  "VBP",  "ng1",  STARVED,                          (33.16, PA), DOWN),
+    ("XMGS3",  "pmosHV", "ng3",  "VBP",  "ng2",  STARVED,                          (35.34, PA)),
+    ("XMGS4",  "pmosHV", "VFL",  "VBP",  "ng3",  STARVED,                          (37.52, PA), DOWN),
+    ("DGR",    "pmosHV", "VDD",  "VDD",  "VDD",  STARVED,                          (39.70, PA), {"tie": "right"}),
+
+    # copy mirror between dummies, then the fall inverter's pull-up
+    ("DML",    "pmosHV", "VDD",  "VDD",  "VDD",  MIRROR,                           (42.30, PA)),
+    ("XMFO",   "pmosHV", "DETF", "nfm",  "VDD",  MIRROR,                           (45.98, PA)),
+    ("XMFM",   "pmosHV", "nfm",  "nfm",  "VDD",  MIRROR,                           (49.66, PA)),
+    ("DMR",    "pmosHV", "VDD",  "VDD",  "VDD",  MIRROR,                           (53.34, PA), {"tie": "right"}),
+    ("XMF1P",  "pmosHV", "DF",   "DETF", "VDD",  mos_size("0.5u", "0.45u"),        (57.90, PA)),
+
+    # DETF sink across the top, copy cascode above the mirror, fall inverter's pull-down
+    ("XMFS",   "nmosHV", "DETF", "VBNC", "VSS",  mos_size("1.2u", "10u", 4),       (5.00,  NT),    LOW),
+    ("XMFDC",  "nmosHV", "nfm",  "VBNC", "nfd",  mos_size("2u", "0.45u"),          (49.50, NT),    {"gate_side": "bottom"}),
+    ("XMF1N",  "nmosHV", "DF",   "DETF", "VSS",  mos_size("1u", "0.45u"),          (52.50, NT),    LOW),
 ]
 
 BOOST_TAPS = [
     # name     pcell     net     length  x      y
-    ("TAPS",   "ptap1",  "VSS",  29.0,   1.0,   1.0),
-    ("NB",     "ntap1",  "VDD",  24.0,   1.5,   24.7),
+    ("TAPS",   "ptap1",  "VSS",  62.4,   -4.90, 1.0),
+    ("TAPR",   "ptap1",  "VSS",  20.0,   37.40, 21.5),
+    ("TAPT",   "ptap1",  "VSS",  58.5,   -4.50, 42.0),
+    ("NB",     "ntap1",  "VDD",  61.4,   1.50,  24.7),
 ]
 
 BOOST_CAPACITORS = [
-    # name     top     bottom  size                            x      y
+    # name     top     bottom  size                            x      y      stacks
     ("XCC1",   "PUB",  "GATE", {"w": "9u", "l": "9u"},          31.0,  4.0),
+    ("XCC2",   "PUB",  "GATE", {"w": "9u", "l": "9u"},          42.5,  4.0,   False),
 ]
 
 BOOST_NETS = {
     "VSS": [
-        ("M1", (1.6, "XMD.S"), (30.8, "XMD.S"), (30.8, "XMBLC.D"), "XMBLC.D"),
+        ("M1", (-4.46, "XMD.S"), (30.8, "XMD.S"), (30.8, "XMBLC.D"), "XMBLC.D"),
+        ("M1", (-2.0, "TAPS"), (-2.0, "XMD.S")),
         ("M1", (3.0, "TAPS"), (3.0, "XMD.S")),
         ("M1", (8.0, "TAPS"), (8.0, "XMD.S")),
         ("M1", (13.0, "TAPS"), (13.0, "XMD.S")),
         ("M1", (21.0, "TAPS"), (21.0, "XMD.S")),
         ("M1", (26.0, "TAPS"), (26.0, "XMD.S")),
+        ("M1", ("DFL.T", "TAPR"), "DFL.T"),
+        ("M1", (44.5, "XMFD.S"), (44.5, "TAPR")),
+        ("M1", ("DFR.T", "TAPR"), "DFR.T"),
+        ("M2", (56.9, "TAPR"), (56.9, "TAPS")),
+        ("M1", (6.0, "XMFS.S"), (6.0, "TAPT")),
+        ("M1", (16.0, "XMFS.S"), (16.0, "TAPT")),
+        ("M1", (26.0, "XMFS.S"), (26.0, "TAPT")),
+        ("M1", (36.0, "XMFS.S"), (36.0, "TAPT")),
+        ("M1", (46.0, "XMFS.S"), (46.0, "TAPT")),
+        ("M1", (53.0, "XMF1N.S"), (53.0, "TAPT")),
+        ("M2", (-3.5, "TAPT"), (-3.5, "TAPS")),
     ],
     "VDD": [
         ("M1", (1.6, "NB"), (1.6, "XMS1.S")),
@@ -491,9 +548,23 @@ BOOST_NETS = {
         ("M1", ("DSR.T", "NB"), ("DSR.T", "XMS1.S")),
         ("M1", (20.3, "NB"), (20.3, "XMI1P.S")),
         ("M1", (22.5, "NB"), (22.5, "XMI2P.S")),
+        ("M1", ("DGL.T", "NB"), "DGL.T"),
+        ("M1", (31.6, "NB"), (31.6, "XMGS1.S")),
+        ("M1", ("DGR.T", "NB"), "DGR.T"),
+        ("M1", ("DML.T", "NB"), "DML.T"),
+        ("M1", (47.6, "NB"), (47.6, "XMFO.S")),
+        ("M1", (51.3, "NB"), (51.3, "XMFM.S")),
+        ("M1", ("DMR.T", "NB"), "DMR.T"),
+        ("M1", (58.2, "NB"), (58.2, "XMF1P.S")),
+        ("M2", (60.0, "XMGE.D"), (60.0, "NB")),
     ],
     "GATE": [
-        ("M3", (7.0, "XMD.G"), (7.0, 14.6), (32.7, 14.6), "XCC1.B"),
+        ("M3", (7.0, "XMD.G"), (7.0, 14.6), (47.2, 14.6), (47.2, "XMG.S")),
+        ("M3", (32.7, 14.6), "XCC1.B"),
+        ("M3", (43.52, 14.6), "XMFD.G"),
+        # bottom plates joined on Metal5 beside the caps
+        ("M5", (40.2, 5.0), (42.3, 5.0)),
+        ("M5", (40.2, 12.0), (42.3, 12.0)),
     ],
     "nd": [
         ("M2", (10.3, "XMD.D"), (17.2, "XMD.D")),
@@ -512,13 +583,15 @@ BOOST_NETS = {
     "SW": [
         ("M2", "XMBLS.G", (23.0, "XMBLS.G"), (23.0, "XMI2N.D"), (23.0, "XMI2P.D")),
         ("M2", (24.965, 24.0), (24.965, "XMSW.G")),
-        ("M3", (23.0, 24.0), (24.965, 24.0)),
+        ("M3", (23.0, 24.0), (59.3, 24.0)),
+        ("M2", (59.3, 24.0), (59.3, "XMGE.G")),
     ],
     "VBNC": [
         ("M1", "XMDC.G", (16.0, "XMDC.G")),
-        ("M2", (16.0, "XMDC.G"), (16.0, "XMBL1.G"), (16.0, "XMBL6.G")),
+        ("M2", (16.0, "XMDC.G"), (16.0, "XMBL1.G"), (16.0, "XMBL6.G"), (16.0, "XMFS.G")),
         ("M1", "XMBL1.G", "XMBL3.G"),
         ("M1", "XMBL6.G", "XMBL4.G"),
+        ("M1", "XMFS.G", "XMFDC.G"),
     ],
     "nb1": [("M1", "XMBL1.S", (13.18, "XMBL1.S"), (13.18, "XMBL2.D"), "XMBL2.D")],
     "nb2": [("M1", "XMBL2.S", (24.86, "XMBL2.S"), (24.86, "XMBL3.D"), "XMBL3.D")],
@@ -548,27 +621,71 @@ BOOST_NETS = {
     "VBP": [
         ("M1", "XMS1.G", "XMS2.G"),
         ("M2", (5.9, "XMS1.G"), (5.9, 35.2)),
-        ("M3", (5.9, 35.2), (27.0, 35.2)),
+        ("M3", (5.9, 35.2), (34.2, 35.2)),
         ("M2", (27.0, 35.2), (27.0, "XMSW.S")),
         ("M1", "XMSW.S", (27.0, "XMSW.S")),
+        ("M1", "XMGS1.G", "XMGS4.G"),
+        ("M2", (34.2, 35.2), (34.2, "XMGS1.G")),
+    ],
+
+    # fall detector
+    "nfd": [
+        ("M2", (42.6, "XMFD.D"), (42.6, 23.2), (49.7, 23.2), (49.7, "XMFDC.S")),
+    ],
+    "nfm": [
+        ("M2", (50.5, "XMFDC.D"), (50.5, "XMFM.G")),
+        ("M1", (51.8, "XMFM.D"), (51.8, "XMFM.G")),
+        ("M1", "XMFO.G", "XMFM.G"),
+    ],
+    "DETF": [
+        ("M2", (46.4, "XMFO.D"), (46.4, "XMFS.D")),
+        ("M3", (46.4, 35.9), (51.6, 35.9), (51.6, "XMF1N.G")),
+        ("M1", (51.6, "XMF1N.G"), "XMF1N.G"),
+        ("M3", (51.6, 35.9), (58.35, 35.9)),
+        ("M2", (58.35, 35.9), (58.35, "XMF1P.G")),
+    ],
+    "DF": [
+        ("M2", (53.5, "XMF1N.D"), (53.5, 34.4)),
+        ("M3", (53.5, 34.4), (58.98, 34.4)),
+        ("M2", (58.98, 34.4), (58.98, "XMF1P.D")),
+    ],
+
+    # GATE floor
+    "ng1": [("M1", "XMGS1.D", "XMGS2.S")],
+    "ng2": [("M1", "XMGS2.D", "XMGS3.S")],
+    "ng3": [("M1", "XMGS3.D", "XMGS4.S")],
+    "VFL": [
+        ("M2", (38.1, "XMGS4.D"), (38.1, 21.0)),
+        ("M3", (38.1, 21.0), (50.88, 21.0), "XMGR.G"),
+        ("M1", (51.7, "XMGR.D"), (51.7, "XMGR.G")),
+        ("M1", "XMG.G", "XMGR.G"),
+    ],
+    # ngc runs on Metal4 over the rows, from the copy beside XMD to the replica
+    "ngc": [
+        ("M1", (2.15, "XMGC.D"), (2.15, "XMGC.G")),
+        ("M4", (3.5, "XMGC.D"), (29.6, "XMGC.D"), (29.6, 16.2), (51.0, 16.2)),
+    ],
+    "nge": [
+        ("M3", (46.5, "XMG.D"), (58.0, "XMG.D"), (58.0, "XMGE.S")),
     ],
 }
 
 BOOST_LABELS = [
-    ("GATE", (20.0, 14.6)),
-    ("PUB",  (20.0, 17.7)),
+    ("GATE", (14.2, 14.6)),
+    ("PUB",  (14.2, 17.7)),
     ("VBP",  (20.0, 35.2)),
     ("VBPC", "XMSC.G",  "M1"),
     ("VBNC", "XMDC.G",  "M1"),
     ("DB",   (21.65, 12.0), "M2"),
     ("SW",   (24.0, 24.0)),
+    ("DF",   (56.0, 34.4)),
     ("VDD",  "NB",      "M1"),
     ("VSS",  "TAPS",    "M1"),
 ]
 
 BOOST_WELLS = [
-    ("NWell", 0.6, 24.0, 27.2, 34.0),
-    ("TGO",   0.5, 0.4,  37.5, 34.6),
+    ("NWell", 0.6,  24.0, 64.0, 34.0),
+    ("TGO",   -5.5, 0.4,  64.5, 43.7),
 ]
 
 
