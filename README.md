@@ -38,38 +38,30 @@ bench/. The datasheet is doc/datasheet.rst.
 
 ## 2 Results
 
-The following table gives each row at its worst corner over the five corners (tt, ss_cold,
-ff_hot, sf_cold, fs_hot). The schematic column comes from one `signoff sim signoff/channel.toml step
-hold loop idle offset startup select wake --schematic --samples 0` and, for the sequence, from `make
-sequence` at tt. The extracted and model columns come from the `signoff run signoff/channel.toml`
-of `make test`, in which the buffer and the boost are simulated from their drawn and extracted
-layouts, the other blocks from their schematics and the latch from its standard-cell netlist, with
-the mismatch samples. The model bench there failed at tt and ff_hot on a singular first operating
-point that gmin stepping had already recovered; those two corners come from one `signoff sim
-signoff/channel.toml model --corner tt,ff_hot` after the model was mended. The quiescent current
-comes from one `signoff sim signoff/channel.toml idle --corner tt`, with and without `--schematic`,
-after the idle bench was given back its code drives. The datasheet gives every row with its runs.
+The following table gives the rows that the tracking bias, the boosted fall and the release of the
+rise changed, each at its worst over the five corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) and the
+crossing rows at ff, -40 C, 3.0 V and ss, 105 C, 3.0 V. The schematic column comes from one `signoff
+sim signoff/channel.toml step partial hold loop_tripped idle offset --schematic --samples 0`, and
+`loop` from a second such run. The extracted column comes from `make crossings` (doc/crossings.rst),
+which ran the step, loop and tripped-loop benches on the drawn and extracted buffer and boost at
+nine crossings, ss_cold among them. The rows that this change left alone (offset sigma, error
+budget, model agreement, the sequence through the latch, the latch's bench and flow) are judged by
+the sign-off run of `make test`, and the datasheet gives their figures from the first release.
 
-| Row | Schematic | Extracted | Model | Limit |
-|---|---|---|---|---|
-| Rising step 0.2 to 1.6 V, within 20 mV | 3.03 us (ff_hot) | 3.81 us (sf_cold) | 3.84 us (sf_cold) | 15 us (stretch 8 us) |
-| The same, 10 mismatch samples at sf_cold | | 4.19 us | | 15 us (stretch 8 us) |
-| Falling step 1.6 to 0.2 V, within 20 mV | 7.67 us (sf_cold) | 7.68 us (sf_cold) | | 15 us |
-| Offset sigma, 50 mismatch samples, tt | | 1.49 mV | 1.63 mV | 4 mV (stretch 2.5 mV) |
-| Phase margin, worst of 0.2, 0.9, 1.6 V | 53.9 deg (fs_hot) | 53.3 deg (fs_hot) | | 50 deg |
-| Quiescent current, string excluded, tt | 10.16 uA | 10.16 uA | | 12 uA |
-| Pull-up held at 0.2 V and 1.6 V over its idle value | 1.045, 0.966 | 1.045, 0.966 | | 1.5 |
-| Systematic error plus three offset sigmas, worst code | | | 6.06 mV (sf_cold) | 22.6 mV |
-| Model rise against the extracted step | | | 1.4% (ss_cold) | 15% |
-| Missed steps of the code sequence through the latch | 0 (tt) | 0 | | 0 |
-| Worst span of the channel's nets less the supply | 0.062 V (tt) | 0.071 V (ss_cold) | | 0.1 V |
-| Switch openings during the rise | 1 | 1 (20 samples too) | 1 | exactly 1 |
-| Pull-up after the rise over its idle value | 0.91 (sf_cold) | 0.91 (sf_cold) | | 0.8 to 1.25 |
-| Wake with IBIAS after VDD, then the first rise | 0.11 us, 3.04 us | 0.13 us, 3.14 us | | 15 us |
-| Pull-up after a wake from an open IBIAS pin | 1.00 | 1.00 | | 0.8 to 1.25 |
-| Wrong codes at the tree output, also at VDD 3.6 V, VDDL 1.08 V | 0 | 0 | | 0 |
-| Far-end overshoot of the rise | 57 mV (ff_hot) | 74 mV (ff_hot) | | none |
-| Detector trip to switch open | 133 ns (sf_cold) | 201 ns (sf_cold) | | none (target 20 ns) |
+| Row | Schematic | Extracted (crossings) | Limit |
+|---|---|---|---|
+| Rising step 0.2 to 1.6 V, within 20 mV | 3.45 us (ff_hot) | 3.56 us (ff, 105 C, 3.0 V) | 15 us (stretch 8 us) |
+| Falling step 1.6 to 0.2 V, within 20 mV | 2.50 us (ff_hot) | 2.47 us (ff, 105 C, 3.0 V) | 15 us (target 4 us) |
+| Phase margin, worst of 0.2, 0.9, 1.6 V | 58.5 deg (ff_hot) | 57.4 deg (ff, 105 C, 3.0 V) | 50 deg |
+| Phase margin, rise tripped or fall tripped | 54.7 deg (ff_hot) | 53.3 deg (ff, 105 C, 3.0 V) | 50 deg |
+| Far-end overshoot, full-scale rise | 21.2 mV (ff_hot) | 21.2 mV (ff, 105 C, 3.0 V) | 45.2 mV |
+| Far-end overshoot, half-scale rise | 36.5 mV (ff_hot) | | 45.2 mV |
+| Switch openings on 1-, 2- and 4-LSB rises | 0, 0, 1 | | 1 at most |
+| Fall detector trips on a fall, during a rise, on 1-, 2-, 4-LSB falls | 1, 0, (0, 0, 1) | 1, 0 | 1, 0, 1 at most |
+| Quiescent current, string excluded, tt | 11.06 uA | | 12 uA |
+| Pull-up held at 0.2 V and 1.6 V over its idle value | 1.045, 0.966 | | 1.5 |
+| Pull-up after the rise over its idle value | 0.912 (sf_cold) | 0.912 (ff, -40 C, 3.0 V) | 0.8 to 1.25 |
+| Fall detector trip above idle GATE (drawn boost alone, schematic) | 37 to 45 mV | | 30 to 80 mV |
 
 The drawn blocks also pass their own configurations (signoff/buffer.toml and signoff/boost.toml,
 DRC, LVS and one row at every corner): the buffer alone has 54.3 degrees of phase margin or more,
