@@ -55,9 +55,13 @@ def echo(names):
 # Operating points of the unity-gain buffer
 # ------------------------------------------------------------------------------
 def operating_points(runner):
+    """Unity-gain buffer at the three levels, the detector outputs held at idle as in bench/loop.sp."""
     body = BIAS + """
 .param vin=0.9
 VIN   inp   0     {vin}
+VPDB  db    0     {vdd}
+VPSW  sw    0     0
+VPDF  df    0     {vdd}
 XBUF  inp out out gate pub vbp db sw df vdd vddo 0 tachy_buffer
 XBST  gate pub vbp vbpc vbnc db sw df vdd 0 tachy_boost
 .include bench/line.sp
@@ -201,6 +205,9 @@ VP    inp   0     1.6
 VN    inn   0     1.6
 VG    gate  0     dc {operating['gate']} ac 1
 VO    out   0     dc 1.6 ac 0
+VPDB  db    0     {{vdd}}
+VPSW  sw    0     0
+VPDF  df    0     {{vdd}}
 XBUF  inp inn out gate pub vbp db sw df vdd vddo 0 tachy_buffer
 XBST  gate pub vbp vbpc vbnc db sw df vdd 0 tachy_boost
 """
@@ -494,9 +501,12 @@ XTREE {TAPS} s0 s1 s2 s3 s4 sn0 sn1 sn2 sn3 sn4 vin vdd 0 tachy_tree
 
 
 def transfer(runner):
-    """Unity-gain buffer output over its input, DC."""
+    """Unity-gain buffer output over its input, DC, the detector outputs held at idle."""
     body = BIAS + """
 VIN   inp   0     0.9
+VPDB  db    0     {vdd}
+VPSW  sw    0     0
+VPDF  df    0     {vdd}
 XBUF  inp out out gate pub vbp db sw df vdd vddo 0 tachy_buffer
 XBST  gate pub vbp vbpc vbnc db sw df vdd 0 tachy_boost
 .include bench/line.sp
