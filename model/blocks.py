@@ -25,6 +25,13 @@ BIAS = SOURCES + """
 XBIAS ibias vbp vbpc vbnc vdd 0 tachy_bias
 """
 
+# detector outputs held at their idle levels, as bench/loop.sp holds them, because the
+# operating point search with the loop closed can stop in a detector's tripped state
+IDLE_PINS = """VPDB  db    0     {vdd}
+VPSW  sw    0     0
+VPDF  df    0     {vdd}
+"""
+
 STRING = """
 VREFL refl  0     0.2
 VREFH refh  0     1.6012
@@ -55,14 +62,11 @@ def echo(names):
 # Operating points of the unity-gain buffer
 # ------------------------------------------------------------------------------
 def operating_points(runner):
-    """Unity-gain buffer at the three levels, the detector outputs held at idle as in bench/loop.sp."""
+    """Unity-gain buffer at the three levels, the detector outputs held at idle."""
     body = BIAS + """
 .param vin=0.9
 VIN   inp   0     {vin}
-VPDB  db    0     {vdd}
-VPSW  sw    0     0
-VPDF  df    0     {vdd}
-XBUF  inp out out gate pub vbp db sw df vdd vddo 0 tachy_buffer
+""" + IDLE_PINS + """XBUF  inp out out gate pub vbp db sw df vdd vddo 0 tachy_buffer
 XBST  gate pub vbp vbpc vbnc db sw df vdd 0 tachy_boost
 .include bench/line.sp
 XLINE out far tachy_line
@@ -205,10 +209,7 @@ VP    inp   0     1.6
 VN    inn   0     1.6
 VG    gate  0     dc {operating['gate']} ac 1
 VO    out   0     dc 1.6 ac 0
-VPDB  db    0     {{vdd}}
-VPSW  sw    0     0
-VPDF  df    0     {{vdd}}
-XBUF  inp inn out gate pub vbp db sw df vdd vddo 0 tachy_buffer
+{IDLE_PINS}XBUF  inp inn out gate pub vbp db sw df vdd vddo 0 tachy_buffer
 XBST  gate pub vbp vbpc vbnc db sw df vdd 0 tachy_boost
 """
     control = f"""
@@ -504,10 +505,7 @@ def transfer(runner):
     """Unity-gain buffer output over its input, DC, the detector outputs held at idle."""
     body = BIAS + """
 VIN   inp   0     0.9
-VPDB  db    0     {vdd}
-VPSW  sw    0     0
-VPDF  df    0     {vdd}
-XBUF  inp out out gate pub vbp db sw df vdd vddo 0 tachy_buffer
+""" + IDLE_PINS + """XBUF  inp out out gate pub vbp db sw df vdd vddo 0 tachy_buffer
 XBST  gate pub vbp vbpc vbnc db sw df vdd 0 tachy_boost
 .include bench/line.sp
 XLINE out far tachy_line
