@@ -3,6 +3,7 @@
 * hold.sp  false-boost check, codes reached by full-scale steps
 * ==============================================================================
 .include bench/rig.sp
+.include bench/op_hold.sp
 
 * supplies and reference
 VDD   vdd   0     {vdd}

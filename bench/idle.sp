@@ -3,6 +3,7 @@
 * idle.sp  supply current at code 15, from a transient
 * ==============================================================================
 .include bench/rig.sp
+.include bench/op_hold.sp
 
 * supplies and reference
 VDD   vdd   0     {vdd}

@@ -3,6 +3,7 @@
 * partial.sp  boost release on half-scale and small steps, far end
 * ==============================================================================
 .include bench/rig.sp
+.include bench/op_hold.sp
 
 * supplies and reference
 VDD   vdd   0     {vdd}

@@ -3,6 +3,7 @@
 * select.sp  codes 0 to 31 and back to 0, tree output against the ideal level
 * ==============================================================================
 .include bench/rig.sp
+.include bench/op_hold.sp
 
 VDD   vdd   0     {vdd}
 VDDO  vddo  0     {vdd}

@@ -3,6 +3,7 @@
 * step.sp  settling of code 0 to 31 and back, far end
 * ==============================================================================
 .include bench/rig.sp
+.include bench/op_hold.sp
 
 * supplies and reference
 VDD   vdd   0     {vdd}
@@ -66,6 +67,12 @@ let fall_openings = mean(((tripped_now - tripped_before) gt 0.5) * in_fall) * (p
 let in_rise_late = (time[1,points-1] gt 5u) * (time[1,points-1] lt 49.9u)
 let fall_openings_rise = mean(((tripped_now - tripped_before) gt 0.5) * in_rise_late) * (points - 1)
 
+* trips of either detector before the first code edge, where the operating point's hold on DF
+* has just been released
+let in_start = time[1,points-1] lt 4.9u
+let start_trips = mean(((tripped_now - tripped_before) gt 0.5) * in_start) * (points - 1)
+let start_trips = start_trips + mean(((open_now - open_before) gt 0.5) * in_start) * (points - 1)
+
 * fall trip level, GATE above its level before the fall
 meas tran gate_held find v(xdut.gate) at=49.9u
 meas tran fall_trip when fall_gate=0.5 fall=1 from=50u
@@ -93,6 +100,7 @@ echo "boost_openings = $&boost_openings"
 echo "fall_openings = $&fall_openings"
 echo "fall_openings_rise = $&fall_openings_rise"
 echo "fall_trip_mv = $&fall_trip_mv"
+echo "start_trips = $&start_trips"
 echo "boost_ua = $&boost_ua"
 echo "switch_ns = $&switch_ns"
 echo "rearm_ratio = $&rearm_ratio"

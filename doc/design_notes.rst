@@ -682,3 +682,79 @@ longer PMOS enable on DB, tried first, did not help. The final schematic run giv
 overshoot of 6.5 to 21.2 mV, a half-scale overshoot of 11.2 to 36.5 mV and rise_us of 2.47 to
 3.45 us over the five corners and both crossings, with one opening on the four-LSB rise and none
 on one and two LSB.
+
+16 Operating points after the fall detector and the floor
+=========================================================
+
+A clean-clone run of the whole sign-off found no operating point in four of the twenty mismatch
+samples of the step bench (ss_cold samples 3 and 8, sf_cold samples 3 and 5), in two of the twenty
+of the hold bench (ff_hot and fs_hot, sample 4), and in two decks of the model bench (the
+capacitance deck at ss_cold and the boost deck at sf_cold). Dynamic and true gmin stepping and
+source stepping failed in each, and the step samples then stopped in the transient operating
+point with "timestep too small". Every run that found its point met its rows.
+
+Scratch copies of the failing run decks, changed to an operating point alone, gave the causes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Deck
+     - Change
+     - Result
+   * - step, ss_cold sample 3
+     - DF held at VDD by a source; DB or SW held instead; all three held
+     - converges on dynamic gmin; fails; converges
+   * - step, ss_cold sample 3
+     - DF held at VSS
+     - converges, GATE at 0.738 V as with DF at VDD, so the slew tail alone moves no point
+   * - step, ss_cold sample 3
+     - .nodeset on DF, on DB, SW and DF; .option itl1=1000; a 1 GOhm resistor from the bleed's
+       bottom node to VSS
+     - each fails
+   * - step, ss_cold samples 3 and 8
+     - .ic on DF, a transient of 2 us
+     - converges on dynamic gmin; after 2 us DB and DF stand at VDD and SW at VSS
+   * - model boost deck, sf_cold (GATE and OUT forced)
+     - DB or SW held; DF held
+     - converges; fails
+   * - model capacitance deck, ss_cold (GATE, OUT, DB, SW and DF already held)
+     - PUB or VBP held; a 1 GOhm resistor from the bleed's bottom node nb6 to VSS; .nodeset on the
+       bleed stack's inner nodes; .option rshunt=1e13; .option itl1=1000
+     - each converges
+   * - step, ss_cold samples 3 and 8, and the model boost deck
+     - .option rshunt=1e13
+     - converges, the step samples through the transient operating point
+
+The circuit has one operating point, with DB and DF at VDD and SW at VSS, and the search fails on two
+things. One is the loops through the detectors: DF low enables the slew tail, which lifts GATE,
+which holds DF low, and DB and SW close a like loop through the pull-up. The homotopy starts with
+every node near VSS, where DF and DB read as tripped, and the loops hold it there. The other is the
+bleed stack. While XMBLS is off, the inner nodes nb1 to nb6 have no DC path but leakage, which at
+-40 C leaves them without a defined voltage, and one of them is enough to stop the search even with
+every detector output held.
+
+Two changes cure both. The channel's configuration adds rshunt=1e13, 10 TOhm on every node, which
+carries 0.3 pA at 3 V against the 20 nA bleed and the 0.25 uA floor reference. Note 5 records that 1
+TOhm broke other runs, but that was with the second-order formula; with backward Euler the sequence
+at sf_cold runs through (missed_steps 0, device stress 0.068 V over the supply). The benches whose
+supplies stand at t = 0 (step, partial, hold, idle, select) include bench/op_hold.sp, an initial
+condition on DB, SW and DF at their idle levels, and so do the model's transient decks. ngspice
+holds an initial condition for the transient's operating point only and releases it at the first
+time step, so the transient runs on from the circuit's own point. The step bench prints
+start_trips, the trips of either detector between that point and the first code edge, and the rows
+quiet_start (every corner) and quiet_start_mismatch (the twenty step samples) hold it at zero. The
+loop benches and the model's operating-point and AC decks hold the same pins by sources, as before.
+
+After the change, `signoff sim` on the drawn buffer and boost gave the following. The step bench at
+ss_cold and sf_cold ran all twenty samples with no homotopy (rise_us 2.61 to 3.30 us, one opening
+each, rearm_ratio 0.910 to 0.916, start_trips 0). The hold bench at ff_hot and fs_hot ran all twenty
+samples (ratio_low 1.033 to 1.035, ratio_high 0.965 to 0.966). The model bench at ss_cold and sf_cold
+gave error_budget 5.63 and 5.88 mV and model_agreement 0.61 and 0.78%. The nominal rise at ss_cold
+moved from 2.993 to 2.986 us. The loop, loop_tripped, offset and partial benches at tt and ff_hot
+gave phase margins of 57.8 deg and more (53.9 deg tripped), an offset sigma of 1.55 and 1.58 mV,
+and a half-scale overshoot of 26.8 and 41.1 mV.
+
+The bleed stack's inner nodes float in silicon too, at a level set by leakage. A switch at the top
+of the stack would tie them to VSS through the stack, at the cost of their charge drawn from PUB
+each time the switch opens; that change is not made here.

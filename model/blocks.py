@@ -32,6 +32,11 @@ VPSW  sw    0     0
 VPDF  df    0     {vdd}
 """
 
+# the same levels for a transient's operating point only, released at its first time step as
+# bench/op_hold.sp does
+IDLE_START = """.ic v(db)={vdd} v(sw)=0 v(df)={vdd}
+"""
+
 STRING = """
 VREFL refl  0     0.2
 VREFH refh  0     1.6012
@@ -286,7 +291,7 @@ VP    inp   0     0.9
 VN    inn   0     0.9
 VG    gate  0     pwl({points(gate)})
 VO    out   0     pwl({points(out)})
-XBUF  inp inn out gate pub vbp db sw df vdd vddo 0 tachy_buffer
+{IDLE_START}XBUF  inp inn out gate pub vbp db sw df vdd vddo 0 tachy_buffer
 XBST  gate pub vbp vbpc vbnc db sw df vdd 0 tachy_boost
 """
     control = f"""
@@ -551,7 +556,7 @@ def transistor_step(runner):
 XDUT  vdd vddo 0 ibias d0 d1 d2 d3 d4 dn0 dn1 dn2 dn3 dn4
 +     {TAPS} out tachy_channel
 XLINE out far tachy_line
-"""
+""" + IDLE_START.replace("v(", "v(xdut.")
     control = f"""
 save far out v(xdut.vin) v(xdut.gate) v(xdut.pub) v(xdut.sw) vddo#branch
 tran 5n {STEP_AT_US + STEP_HOLD_US}u
