@@ -494,8 +494,17 @@ from the flip-flops' Q and Q_N. The latch is synthesised onto the kit's standard
 sg13g2_dfrbp_1 and ten sg13g2_mux2_1) and, in the sequence bench, simulated as their transistors
 at VDDL with the code bus clocked at 20 MHz through 1 kOhm.
 
-The following table gives the latch's rows, from the logic and flow command benches of the
-sign-off run.
+The sequence bench and the stock flow synthesise the latch separately, from the same source and
+with the same cells avoided. The flip-flops without Q_N (sg13g2_dfrbpq_1 and sg13g2_dfrbpq_2) are
+named once, in the flow's DONT_USE_CELLS, and netlist/latch_cells.py reads that list for its own
+mapping, because a DN taken from an inverter after Q lags D by a gate delay and kicks a shifter's
+core node below VSS. The flow bench checks its final netlist for the avoided cells and traces each
+DN bit through the output buffers to the Q_N of the flip-flop that drives the D bit of the same
+number. The flow's netlist differs from the sequence's by the buffers and the clock tree that the
+flow inserts.
+
+The following table gives the latch's rows, from the logic bench of the sign-off run and one
+``signoff sim signoff/channel.toml flow --corner tt`` with the cells avoided.
 
 .. list-table::
    :header-rows: 1
@@ -519,12 +528,20 @@ sign-off run.
      - 0
    * - Worst setup slack at the slow corner, 5% derate
      - flow
-     - 29.03 ns
+     - 29.02 ns
      - 0 ns at least
    * - Worst hold slack at the fast corner, 5% derate
      - flow
-     - 0.096 ns
+     - 0.106 ns
      - 0 ns at least
+   * - Cells of the final netlist that both syntheses avoid
+     - flow
+     - 0
+     - 0
+   * - DN bits from the Q_N of their D bit's flip-flop
+     - flow
+     - 5
+     - exactly 5
 
 The planted logic fault (the hold register loading on SEL) is caught by latch_bench.
 

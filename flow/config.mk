@@ -8,6 +8,10 @@ export PLATFORM        = ihp-sg13g2
 export VERILOG_FILES = $(DESIGN_DIR)/../rtl/tachy_latch.sv
 export SDC_FILE      = $(DESIGN_DIR)/constraint.sdc
 
+# The flip-flops without Q_N are avoided, so that DN comes from Q_N as in the sequence
+# bench's netlist. netlist/latch_cells.py reads this list for its own synthesis.
+export DONT_USE_CELLS = sg13g2_dfrbpq_1 sg13g2_dfrbpq_2
+
 # ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------

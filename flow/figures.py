@@ -1,17 +1,25 @@
 # ==============================================================================
-# figures.py  route violations and worst slacks of a flow run
+# figures.py  violations, slacks and flip-flops of a flow run
 # ==============================================================================
 import json
 import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "netlist"))
+import latch_cells  # noqa: E402
+
 PLATFORM = "ihp-sg13g2"
 VARIANT  = "base"
+ROOT     = Path(__file__).resolve().parents[1]
 
-SLACK  = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)\s*$")
-CORNER = re.compile(r"^Corner: (\S+)\s*$")
-KIND   = re.compile(r"^Path Type: (max|min)\s*$")
+SLACK    = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)\s*$")
+CORNER   = re.compile(r"^Corner: (\S+)\s*$")
+KIND     = re.compile(r"^Path Type: (max|min)\s*$")
+INSTANCE = re.compile(r"^\s*(\w+)\s+(\\?\S+)\s*\((.*?)\)\s*;", re.S | re.M)
+PIN      = re.compile(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)")
+ASSIGN   = re.compile(r"^\s*assign\s+(\S+)\s*=\s*(\S+)\s*;", re.M)
+KEYWORDS = {"module", "input", "output", "wire", "assign", "endmodule", "inout"}
 
 
 # ------------------------------------------------------------------------------
@@ -58,6 +66,48 @@ def worst_slack(report_path, corner, kind):
     return min(slacks)
 
 
+def complements(netlist_path, avoided, bits=5):
+    """Cells of the final netlist that the flow avoids, and the DN bits that come from Q_N.
+
+    A DN bit counts where it traces through buffers alone to the Q_N of the flip-flop whose
+    Q traces the same way to the D bit of the same number.
+    """
+    text = re.sub(r"//.*", "", Path(netlist_path).read_text())
+    drivers, cells = {}, []
+    for kind, name, body in INSTANCE.findall(text):
+        if kind in KEYWORDS:
+            continue
+        pins = dict(PIN.findall(body))
+        if not pins:
+            raise ValueError(f"{netlist_path}: instance {name} of {kind} has no pins")
+        cells.append(kind)
+        for pin, net in pins.items():
+            if pin in ("Q", "Q_N", "X", "Y"):
+                drivers[net] = (kind, name, pin, pins)
+    for target, source in ASSIGN.findall(text):
+        drivers.setdefault(target, ("assign", target, "", {"A": source}))
+    if not cells:
+        raise ValueError(f"{netlist_path}: no cell instances")
+
+    def source(net):
+        for _ in range(64):
+            if net not in drivers:
+                raise ValueError(f"{netlist_path}: nothing drives {net}")
+            kind, name, pin, pins = drivers[net]
+            if kind == "assign" or (kind.startswith("sg13g2_buf_") and pin == "X"):
+                net = pins["A"]
+                continue
+            return kind, name, pin
+        raise ValueError(f"{netlist_path}: a buffer loop drives {net}")
+
+    found = 0
+    for bit in range(bits):
+        true, complement = source(f"D[{bit}]"), source(f"DN[{bit}]")
+        if true[2] == "Q" and complement[2] == "Q_N" and true[1] == complement[1]:
+            found += 1
+    return sum(1 for kind in cells if kind in avoided), found
+
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -68,18 +118,23 @@ def main(argv):
     work, design = Path(argv[1]), argv[2]
     logs = work / "logs" / PLATFORM / design / VARIANT
     reports = work / "reports" / PLATFORM / design / VARIANT
+    results = work / "results" / PLATFORM / design / VARIANT
 
     try:
         violations = route_violations(logs / "5_2_route.json", reports / "5_route_drc.rpt")
         setup = worst_slack(reports / "6_setup_slow.rpt", "slow", "max")
         hold = worst_slack(reports / "6_hold_fast.rpt", "fast", "min")
-    except (OSError, UnicodeDecodeError, ValueError) as error:
+        avoided = latch_cells.avoided_cells((ROOT / latch_cells.FLOW_CONFIG).read_text())
+        used, from_q_n = complements(results / "6_final.v", avoided)
+    except (OSError, UnicodeDecodeError, ValueError, latch_cells.NetlistError) as error:
         print(f"figures: {error}", file=sys.stderr)
         return 1
 
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
+    print(f"avoided_cells = {used}")
+    print(f"dn_from_q_n = {from_q_n}")
     return 0
 
 

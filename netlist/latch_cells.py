@@ -20,13 +20,15 @@ INPUTS = [("CLK", 1), ("RST_N", 1), ("SEL", 1), ("LOAD", 1), ("DIN", 5)]
 OUTPUTS = [("D", 5), ("DN", 5)]
 SUPPLIES = {"VDD": "VDDL", "VSS": "VSS"}
 
-# The flip-flops without Q_N are kept out of the mapping, so that DN comes from Q_N.
+FLOW_CONFIG = "flow/config.mk"
+
+# The cells that the flow avoids are kept out of the mapping too, so that DN comes from Q_N.
 SYNTHESIS = """\
 read_liberty -lib {liberty}
 read_slang {source}
 hierarchy -check -top {top}
 synth -flatten -top {top}
-dfflibmap -liberty {liberty} -dont_use sg13g2_dfrbpq_*
+dfflibmap -liberty {liberty} {avoided}
 abc -liberty {liberty}
 setundef -zero
 hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
@@ -157,9 +159,23 @@ def subcircuit_text(design, kit, note):
     return "\n".join(lines) + "\n"
 
 
+def avoided_cells(text):
+    """Cells of the flow's DONT_USE_CELLS line, which must name at least one."""
+    lines = [line for line in text.splitlines()
+             if re.match(r"^\s*export\s+DONT_USE_CELLS\s*=", line)]
+    if len(lines) != 1:
+        raise NetlistError(f"{FLOW_CONFIG} must set DONT_USE_CELLS once, not {len(lines)} times")
+    cells = lines[0].split("=", 1)[1].split()
+    if not cells or any(not re.fullmatch(r"\w+", cell) for cell in cells):
+        raise NetlistError(f"unparsed line {lines[0]!r}")
+    return cells
+
+
 def synthesise(folder, pdk):
+    avoided = avoided_cells((ROOT / FLOW_CONFIG).read_text())
     script = SYNTHESIS.format(liberty=pdk / LIBERTY, source=ROOT / SOURCE, top=TOP,
-                              json=folder / f"{TOP}.json")
+                              json=folder / f"{TOP}.json",
+                              avoided=" ".join(f"-dont_use {cell}" for cell in avoided))
     (folder / f"{TOP}.ys").write_text(script)
     (folder / f"{TOP}.json").unlink(missing_ok=True)
     done = subprocess.run(["yosys", "-q", "-l", str(folder / "yosys.log"), "-s", str(folder / f"{TOP}.ys")],

@@ -113,14 +113,18 @@ def flow_tree(root):
     shutil.copy(CASES / "route_clean_drc.rpt", reports / "5_route_drc.rpt")
     shutil.copy(CASES / "setup_slow.rpt", reports / "6_setup_slow.rpt")
     shutil.copy(CASES / "hold_fast.rpt", reports / "6_hold_fast.rpt")
+    results = root / "results" / "ihp-sg13g2" / "tachy_latch" / "base"
+    results.mkdir(parents=True)
+    final_netlist(results / "6_final.v")
     return reports
 
 
-def test_whole_run_prints_three_figures(tmp_path, capsys):
+def test_whole_run_prints_five_figures(tmp_path, capsys):
     flow_tree(tmp_path)
     assert figures.main(["figures.py", str(tmp_path), "tachy_latch"]) == 0
     assert capsys.readouterr().out.splitlines() == [
-        "route_violations = 0", "setup_slack_ns = 29.0170", "hold_slack_ns = 0.0967"]
+        "route_violations = 0", "setup_slack_ns = 29.0170", "hold_slack_ns = 0.0967",
+        "avoided_cells = 0", "dn_from_q_n = 5"]
 
 
 @pytest.mark.parametrize("report", ["5_route_drc.rpt", "6_setup_slow.rpt", "6_hold_fast.rpt"])
@@ -128,3 +132,62 @@ def test_missing_report_fails(tmp_path, capsys, report):
     (flow_tree(tmp_path) / report).unlink()
     assert figures.main(["figures.py", str(tmp_path), "tachy_latch"]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_missing_final_netlist_fails(tmp_path, capsys):
+    flow_tree(tmp_path)
+    (tmp_path / "results" / "ihp-sg13g2" / "tachy_latch" / "base" / "6_final.v").unlink()
+    assert figures.main(["figures.py", str(tmp_path), "tachy_latch"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+# ------------------------------------------------------------------------------
+# Flip-flops of the final netlist
+# ------------------------------------------------------------------------------
+AVOIDED = ["sg13g2_dfrbpq_1", "sg13g2_dfrbpq_2"]
+
+
+def final_netlist(path, bits=5, inverter=(), swapped=(), undriven=()):
+    """A flow's final netlist of the latch's hold register, its outputs buffered."""
+    lines = ["module tachy_latch (CLK, D, DN);", " input CLK;",
+             f" output [{bits - 1}:0] D;", f" output [{bits - 1}:0] DN;"]
+    for bit in range(bits):
+        if bit in inverter:
+            lines += [f" sg13g2_dfrbpq_1 \\hold[{bit}]$_DFFE_PN0P_  (.RESET_B(net20),",
+                      f"    .D(_0{bit}_),", f"    .Q(q{bit}),", "    .CLK(CLK));",
+                      f" sg13g2_inv_1 _1{bit}_ (.A(q{bit}),", f"    .Y(qn{bit}));"]
+        else:
+            lines += [f" sg13g2_dfrbp_1 \\hold[{bit}]$_DFFE_PN0P_  (.RESET_B(net20),",
+                      f"    .D(_0{bit}_),", f"    .Q(q{bit}),", f"    .Q_N(qn{bit}),",
+                      "    .CLK(CLK));"]
+        lines += [f" sg13g2_buf_1 output{bit} (.A(q{bit}),", f"    .X(D[{bit}]));"]
+        source = (bit + 1) % bits if bit in swapped else bit
+        if bit not in undriven:
+            lines += [f" sg13g2_buf_1 output1{bit} (.A(qn{source}),", f"    .X(DN[{bit}]));"]
+    path.write_text("\n".join(lines + ["endmodule", ""]))
+    return path
+
+
+def test_complements_from_q_n_through_buffers(tmp_path):
+    assert figures.complements(final_netlist(tmp_path / "final.v"), AVOIDED) == (0, 5)
+
+
+def test_complement_from_an_inverter_is_not_counted(tmp_path):
+    path = final_netlist(tmp_path / "final.v", inverter=[1])
+    assert figures.complements(path, AVOIDED) == (1, 4)
+
+
+def test_complement_of_another_bit_is_not_counted(tmp_path):
+    path = final_netlist(tmp_path / "final.v", swapped=[0])
+    assert figures.complements(path, AVOIDED) == (0, 4)
+
+
+def test_undriven_complement_fails(tmp_path):
+    with pytest.raises(ValueError, match="nothing drives DN"):
+        figures.complements(final_netlist(tmp_path / "final.v", undriven=[3]), AVOIDED)
+
+
+def test_netlist_without_cells_fails(tmp_path):
+    (tmp_path / "empty.v").write_text("module tachy_latch (D);\n output D;\nendmodule\n")
+    with pytest.raises(ValueError, match="no cell instances"):
+        figures.complements(tmp_path / "empty.v", AVOIDED, bits=1)

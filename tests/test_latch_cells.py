@@ -137,3 +137,22 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     assert latch_cells.main(["latch_cells.py", str(tmp_path / "tachy_latch.sp")]) == 1
     assert not (tmp_path / "tachy_latch.sp").exists()
+
+
+# ------------------------------------------------------------------------------
+# Cells avoided by the flow and the synthesis
+# ------------------------------------------------------------------------------
+def test_avoided_cells_of_the_flow_configuration():
+    text = (ROOT / latch_cells.FLOW_CONFIG).read_text()
+    assert latch_cells.avoided_cells(text) == ["sg13g2_dfrbpq_1", "sg13g2_dfrbpq_2"]
+
+
+@pytest.mark.parametrize("text", [
+    "export PLATFORM = ihp-sg13g2\n",
+    "export DONT_USE_CELLS =\n",
+    "export DONT_USE_CELLS = a\nexport DONT_USE_CELLS = b\n",
+    "export DONT_USE_CELLS = sg13g2_dfrbpq_*\n",
+])
+def test_missing_or_unparsed_list_fails(text):
+    with pytest.raises(latch_cells.NetlistError):
+        latch_cells.avoided_cells(text)

@@ -67,7 +67,7 @@ The drawn blocks also pass their own configurations (signoff/buffer.toml and sig
 DRC, LVS and one row at every corner): the buffer alone has 54.3 degrees of phase margin or more,
 and the detector trips 64 to 92 mV below its idle GATE level. The line latch has no mismatch
 against its reference model and no unknown output after reset (logic bench), and the stock flow
-routes it with no violation, with 29.03 ns of setup slack at the slow corner and 0.096 ns of hold
+routes it with no violation, with 29.02 ns of setup slack at the slow corner and 0.106 ns of hold
 slack at the fast corner, both with a 5% derate (flow bench). The four planted faults are a Miller
 capacitor typo in the netlist and the layout script (phase_margin), two swapped leaf taps of the
 tree (select_codes), a string segment typed ten times too long (error_budget) and a hold register
