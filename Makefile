@@ -59,9 +59,9 @@ boost-off: setup codes
 	$(PYTHON) bench/boost_off.py $(CORNERS) build/boost-off/on build/boost-off/off doc/boost.csv
 	$(PYTHON) doc/plot_steps.py $(CORNERS) build/boost-off/on build/boost-off/off doc/step_corners.png
 
-# whole channel through the code sequence at typical, schematic, with its plot
-sequence: setup codes latch
-	signoff sim signoff/channel.toml sequence --corner tt --schematic
+# whole channel through the code sequence at typical, drawn buffer and boost, with its plot
+sequence: setup codes latch layout
+	signoff sim signoff/channel.toml sequence --corner tt
 	$(PYTHON) doc/plot_sequence.py build/signoff/channel.sim.sequence doc/sequence_tt.png
 
 # every MOS's worst terminal voltages at the two 3.6 V corners, schematic, into doc/stress.csv

@@ -94,7 +94,7 @@ The model's rise beside the extracted transistors' at every corner (bench model)
 ![Model against transistors](doc/model_rise.png)
 
 The far end and OUT through the code sequence at tt, driven through the line latch (make sequence,
-schematic), are shown below.
+drawn and extracted buffer and boost), are shown below.
 
 ![Code sequence at tt](doc/sequence_tt.png)
 
@@ -104,8 +104,9 @@ The drawn buffer (left) and boost (right), from layout/draw.py, are shown below.
 
 ## 3 Use
 
-The main job runs the whole channel, driven through the line latch, through the code sequence at
-typical on the schematic and plots the far end of the line to doc/sequence_tt.png:
+The main job draws the buffer and the boost, runs the whole channel, driven through the line latch,
+through the code sequence at typical with the drawn cells extracted and the other blocks from their
+schematics with estimated wire loads, and plots the far end of the line to doc/sequence_tt.png:
 
     make sequence
 
