@@ -758,3 +758,57 @@ and a half-scale overshoot of 26.8 and 41.1 mV.
 The bleed stack's inner nodes float in silicon too, at a level set by leakage. A switch at the top
 of the stack would tie them to VSS through the stack, at the cost of their charge drawn from PUB
 each time the switch opens; that change is not made here.
+
+17 Model agreement at fs_hot
+============================
+
+The clean-clone run of the whole sign-off after note 16 met every row but model_agreement, which
+gave 31.5% at fs_hot against 0.61 to 0.88% at the other four corners. The model's rise is 3.54 us
+and the transistors' 2.69 us. The following table gives the far-end overshoot of both, read from
+the rise.csv records of that run's model bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model (mV)
+     - Transistors (mV)
+     - Agreement (%)
+   * - tt
+     - 11.8
+     - 9.1
+     - 0.88
+   * - ss_cold
+     - 5.5
+     - 4.3
+     - 0.78
+   * - ff_hot
+     - 24.8
+     - 22.8
+     - 0.69
+   * - sf_cold
+     - 7.7
+     - 6.0
+     - 0.61
+   * - fs_hot
+     - 20.8
+     - 18.2
+     - 31.5
+
+The model's overshoot is 1.2 to 2.7 mV above the transistors' at every corner, and at fs_hot the
+two fall on either side of the 20 mV settling band. The transistors' far end enters the band on
+its way up and stays there, while the model's leaves it at the peak and settles only as the
+overshoot decays. The model's slew leads the transistors' by about 50 ns, and from 2.8 us on (the
+far end within 40 mV of its level) its far end, GATE and PUB stay within 4.5 mV, 2.7 mV and 5.0 mV
+of the transistors'. The settling
+time is discontinuous where the overshoot meets the band, so a corner whose overshoot lies within a
+few millivolts of 20 mV turns a small error of the model into a large one of the figure. The
+transistors' rise at fs_hot and at ff_hot (2.69 and 3.63 us) differs for the same reason. Neither
+rshunt nor the held operating point of note 16 moves the transistors' figure. Reruns of that run's
+step deck at fs_hot gave 2.695 us and 18.17 mV without rshunt, and 2.695 us and 18.14 mV without the
+initial condition.
+
+The row stays unmet and is listed in signoff/pending. The model is not retuned to it. The cure
+that the analysis points to lies in the design: an overshoot held clearly below the band at the
+hot corners would settle the rise on its first entry at every corner, for the model and the
+transistors alike.
