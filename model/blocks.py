@@ -387,6 +387,98 @@ def boost_figures(table, vdd, bounds):
 
 
 # ------------------------------------------------------------------------------
+# Fall detector against a GATE ramp
+# ------------------------------------------------------------------------------
+def fall_schedule(gate_idle):
+    """GATE corner points of the fall detector run, and its phases, in us and V.
+
+    GATE rises slowly and fast past the trip level to find it and the delay to DF, and
+    falls slowly and fast to find the release level and its delay. It never goes low
+    enough to trip the rise detector.
+    """
+    high, low = gate_idle + 0.15, gate_idle - 0.03
+    depth = high - low
+    phases = [("idle", 2.0, gate_idle),
+              ("slow_rise", (high - gate_idle) / 0.05, high),
+              ("hold", 0.5, high),
+              ("slow_fall", depth / 0.1, low),
+              ("rest", 2.0, low),
+              ("fast_rise", depth / 0.4, high),
+              ("hold_again", 0.5, high),
+              ("fast_fall", depth / 0.8, low),
+              ("end", 2.0, low)]
+    gate, bounds, time = [(0.0, gate_idle)], {}, 0.0
+    for name, length, level in phases:
+        bounds[name] = (time, time + length)
+        time += length
+        gate.append((time, level))
+    return gate, bounds
+
+
+def fall_ramp(runner, gate_idle, vdd):
+    """GATE forced up and down past the fall detector's trip; DF as it moves."""
+    gate, bounds = fall_schedule(gate_idle)
+    points = " ".join(f"{t:.4f}u {v:.4f}" for t, v in gate)
+    body = BIAS + f"""
+VP    inp   0     0.9
+VN    inn   0     0.9
+VG    gate  0     pwl({points})
+VO    out   0     0.9
+{IDLE_START}XBUF  inp inn out gate pub vbp db sw df vdd vddo 0 tachy_buffer
+XBST  gate pub vbp vbpc vbnc db sw df vdd 0 tachy_boost
+"""
+    control = f"""
+tran 2n {gate[-1][0]:.4f}u
+wrdata fall.txt v(gate) v(df) v(sw)
+"""
+    runner.run("fall", body, control)
+    return fall_figures(read_table(runner.path("fall.txt"), 3), vdd, bounds)
+
+
+def fall_figures(table, vdd, bounds):
+    """Trip and release levels of the fall detector on GATE, and the delay of each.
+
+    DF counts as tripped below half the supply, as the step bench counts it. Each edge of DF
+    is placed on the phase's ramp extended past its end, so a delay longer than what is
+    left of a fast ramp is still measured.
+    """
+    time, gate, df, switch = (table[:, k] for k in range(4))
+
+    def edge(name, tripping):
+        """GATE on the phase's ramp, extended, when DF changed to the wanted state."""
+        begin, finish = (t * 1e-6 for t in bounds[name])
+        inside = np.flatnonzero((time >= begin) & (time <= finish + 0.3e-6))
+        tripped = df[inside] < vdd / 2
+        change = np.flatnonzero((tripped[1:] == tripping) & (tripped[:-1] != tripping))
+        if not len(change) or tripped[0] == tripping or tripped[-1] != tripping:
+            raise SpiceError(f"DF did not {'trip' if tripping else 'release'} in phase {name}")
+        k = inside[change[0]]
+        share = (df[k] - vdd / 2) / (df[k] - df[k + 1])
+        moment = time[k] + share * (time[k + 1] - time[k])
+        start, end = (np.interp(t, time, gate) for t in (begin, finish))
+        rate = (end - start) / (finish - begin)
+        return start + rate * (moment - begin), abs(rate)
+
+    def level_and_delay(slow, fast, sign):
+        (slow_gate, slow_rate), (fast_gate, fast_rate) = slow, fast
+        delay = sign * (fast_gate - slow_gate) / (fast_rate - slow_rate)
+        return slow_gate - sign * slow_rate * delay, delay
+
+    trip, delay_trip = level_and_delay(edge("slow_rise", True), edge("fast_rise", True), 1)
+    release, delay_release = level_and_delay(edge("slow_fall", False), edge("fast_fall", False),
+                                             -1)
+    idle = np.interp(bounds["idle"][1] * 1e-6, time, gate)
+    figures = {"fall_trip_gate": trip, "fall_delay_trip": delay_trip,
+               "fall_release_gate": release, "fall_delay_release": delay_release}
+    if np.any(switch > vdd / 2):
+        raise SpiceError("the rise detector tripped in the fall detector run")
+    if not (idle < trip < idle + 0.15 and idle - 0.03 < release < idle + 0.15 and
+            0 <= delay_trip < 1e-6 and 0 <= delay_release < 1e-6):
+        raise SpiceError(f"fall detector run out of range: {figures}")
+    return figures
+
+
+# ------------------------------------------------------------------------------
 # Passive parts read from the netlist
 # ------------------------------------------------------------------------------
 def resistance(runner, netlist_text, ends):

@@ -215,6 +215,35 @@ def test_boost_figures_refuse_a_switch_that_never_opens():
         blocks.boost_figures(table, vdd, bounds)
 
 
+def test_fall_figures_of_a_known_detector():
+    # DF trips 90 ns after GATE rises past 0.683 V and releases 135 ns after it falls
+    # past 0.645 V; the fast fall's release comes after that ramp has ended
+    table = spice.read_table(CASES / "fall_ramp.txt", 3)
+    _, bounds = blocks.fall_schedule(0.6265)
+    figures = blocks.fall_figures(table, 3.3, bounds)
+    assert figures["fall_trip_gate"] == pytest.approx(0.683, abs=1e-4)
+    assert figures["fall_delay_trip"] == pytest.approx(90e-9, abs=1e-9)
+    assert figures["fall_release_gate"] == pytest.approx(0.645, abs=1e-4)
+    assert figures["fall_delay_release"] == pytest.approx(135e-9, abs=1e-9)
+
+
+@pytest.mark.parametrize("column, value", [(2, 0.0), (2, 3.3), (3, 3.3)])
+def test_fall_figures_refuse_a_stuck_detector_or_a_rise_trip(column, value):
+    table = spice.read_table(CASES / "fall_ramp.txt", 3)
+    _, bounds = blocks.fall_schedule(0.6265)
+    table[:, column] = value
+    with pytest.raises(SpiceError):
+        blocks.fall_figures(table, 3.3, bounds)
+
+
+def test_fall_schedule_stays_clear_of_the_rise_detector():
+    gate, bounds = blocks.fall_schedule(0.6265)
+    levels = [level for _, level in gate]
+    assert min(levels) == pytest.approx(0.5965) and max(levels) == pytest.approx(0.7765)
+    assert bounds["slow_rise"][0] == pytest.approx(2.0)
+    assert bounds["fast_fall"][1] - bounds["fast_fall"][0] == pytest.approx(0.18 / 0.8)
+
+
 # ------------------------------------------------------------------------------
 # Logs, tables and netlists
 # ------------------------------------------------------------------------------
