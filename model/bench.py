@@ -1,5 +1,5 @@
 # ==============================================================================
-# bench.py  model bench: block runs, error budget, rise agreement
+# bench.py  model bench: block runs, error budget, step agreement
 # ==============================================================================
 import csv
 import json
@@ -43,15 +43,17 @@ def netlist_kind(text):
 
 
 def parameters(runner, text, vdd):
-    """Everything the settling model takes, from the block runs."""
+    """Everything the settling model takes, from the block runs, and each edge's own part."""
     operating = blocks.operating_points(runner)
     codes = blocks.code_levels(runner)
     miller = blocks.miller_capacitor(runner, text)
     capacitance = blocks.capacitances(runner, operating[-1], miller)
     boost = blocks.boost_ramp(runner, operating[0]["gate"], vdd)
+    fall = blocks.fall_ramp(runner, operating[-1]["gate"], vdd)
+    first = blocks.first_stage(runner, vdd,
+                               [codes["levels"][end] for _, end, _ in blocks.EDGES.values()])
     resistors, capacitors = line_sections()
-    return {
-        "first": blocks.first_stage(runner, vdd, codes["levels"][-1]),
+    model = {
         "second": blocks.second_stage(runner, vdd),
         "floor": blocks.floor_current(runner, vdd),
         "grid_inn": blocks.GRID_INN, "grid_gate": blocks.GRID_GATE,
@@ -59,10 +61,20 @@ def parameters(runner, text, vdd):
         "rz": blocks.resistance(runner, text, ("gate", "nz")),
         "c_gate": capacitance["gate"], "c_miller": miller, "c_out": capacitance["out"],
         "line_r": resistors, "line_c": capacitors,
-        "start": operating[0],
-        "select_delay": codes["select_delay"],
-        **boost,
-    }, operating, codes
+        **boost, **fall,
+    }
+    edges = {name: {"first": tables, "start": start_point(operating, codes["levels"][begin]),
+                    "select_delay": codes["select_delay"][name]}
+             for (name, (begin, _, _)), tables in zip(blocks.EDGES.items(), first)}
+    return model, edges, operating, codes
+
+
+def start_point(operating, level):
+    """The operating point at the level a step starts from."""
+    nearest = int(np.argmin(np.abs(np.asarray(blocks.LEVELS) - level)))
+    if abs(blocks.LEVELS[nearest] - level) > 0.01:
+        raise SpiceError(f"no operating point at {level:.3f} V to start a step from")
+    return operating[nearest]
 
 
 def write_csv(path, header, rows):
@@ -85,12 +97,17 @@ def main():
         text = Path(netlist).read_text()
         kind = netlist_kind(text)
 
-        # settling
-        model, operating, codes = parameters(runner, text, vdd)
-        model_rise, wave = settling.rise_time(model)
-        step = blocks.transistor_step(runner)
-        transistor_rise = settling.settle_time(step[:, 0], step[:, 3], step[-1, 3])
-        agreement = abs(model_rise - transistor_rise) / transistor_rise * 100
+        # settling of each edge, model and transistors
+        model, edges, operating, codes = parameters(runner, text, vdd)
+        steps = blocks.transistor_steps(runner)
+        settled = {}
+        for name, (_, _, hold) in blocks.EDGES.items():
+            predicted, wave = settling.step_time({**model, **edges[name]}, hold * 1e-6)
+            table = steps[name]
+            measured = settling.settle_time(table[:, 0], table[:, 3], table[-1, 3])
+            settled[name] = {"model": predicted, "transistor": measured, "wave": wave,
+                             "table": table,
+                             "agreement": abs(predicted - measured) / measured * 100}
 
         # offset at the three levels, then at each code's level
         mismatch = accuracy.kit_mismatch()
@@ -123,44 +140,62 @@ def main():
     write_csv(folder / "column.csv", ["channel", "deviation_mv"],
               [[k, f"{value:.4f}"] for k, value in enumerate(deviation)])
     grid = np.arange(0, 12e-6, 10e-9)
-    write_csv(folder / "rise.csv", ["time_us", "model_far_v", "transistor_far_v",
-                                    "model_gate_v", "transistor_gate_v", "model_pub_v",
-                                    "transistor_pub_v"],
-              [[f"{t * 1e6:.3f}", f"{a:.5f}", f"{b:.5f}", f"{c:.5f}", f"{d:.5f}",
-                f"{e:.5f}", f"{f:.5f}"] for t, a, b, c, d, e, f in zip(
-                  grid, np.interp(grid, wave["time"], wave["far"]),
-                  np.interp(grid, step[:, 0], step[:, 3]),
-                  np.interp(grid, wave["time"], wave["gate"]),
-                  np.interp(grid, step[:, 0], step[:, 4]),
-                  np.interp(grid, wave["time"], wave["pub"]),
-                  np.interp(grid, step[:, 0], step[:, 5]))])
+    for name, edge in settled.items():
+        wave, table = edge["wave"], edge["table"]
+        write_csv(folder / f"{name}.csv", ["time_us", "model_far_v", "transistor_far_v",
+                                           "model_gate_v", "transistor_gate_v", "model_pub_v",
+                                           "transistor_pub_v"],
+                  [[f"{t * 1e6:.3f}", f"{a:.5f}", f"{b:.5f}", f"{c:.5f}", f"{d:.5f}",
+                    f"{e:.5f}", f"{f:.5f}"] for t, a, b, c, d, e, f in zip(
+                      grid, np.interp(grid, wave["time"], wave["far"]),
+                      np.interp(grid, table[:, 0], table[:, 3]),
+                      np.interp(grid, wave["time"], wave["gate"]),
+                      np.interp(grid, table[:, 0], table[:, 4]),
+                      np.interp(grid, wave["time"], wave["pub"]),
+                      np.interp(grid, table[:, 0], table[:, 5]))])
+    rise, fall, half = settled["rise"], settled["fall"], settled["half_rise"]
     summary = {
         "corner": corner, "netlist": kind, "run": str(folder),
-        "model_rise_us": model_rise * 1e6, "transistor_rise_us": transistor_rise * 1e6,
-        "rise_agreement_pct": agreement, "error_mv": error_mv, "worst_code": worst_code,
+        "model_rise_us": rise["model"] * 1e6, "transistor_rise_us": rise["transistor"] * 1e6,
+        "rise_agreement_pct": rise["agreement"],
+        "model_fall_us": fall["model"] * 1e6, "transistor_fall_us": fall["transistor"] * 1e6,
+        "fall_agreement_pct": fall["agreement"],
+        "model_half_rise_us": half["model"] * 1e6,
+        "transistor_half_rise_us": half["transistor"] * 1e6,
+        "half_rise_agreement_pct": half["agreement"],
+        "error_mv": error_mv, "worst_code": worst_code,
         "offset_sigma_mv": [s * 1e3 for s in sigmas], "levels_v": list(blocks.LEVELS),
         "noise_uv": noise["total"] * 1e6, "tree_noise_uv": noise["tree"] * 1e6,
         "string_noise_uv": noise["string"] * 1e6, "noise_band_hz": list(noise["band"]),
-        "boost_openings": wave["openings"],
-        "parameters": {key: float(value) for key, value in model.items()
+        "boost_openings": rise["wave"]["openings"],
+        "model_fall_trips": fall["wave"]["fall_trips"],
+        "parameters": {key: float(value) for key, value in {**model, **edges["rise"]}.items()
                        if np.isscalar(value)},
+        "select_delay": {name: edge["select_delay"] for name, edge in edges.items()},
     }
     (folder / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     record = ROOT / "build" / "model" / corner
     record.mkdir(parents=True, exist_ok=True)
-    for name in ("linearity.csv", "column.csv", "rise.csv", "summary.json"):
+    for name in ["linearity.csv", "column.csv", "summary.json"] + [f"{name}.csv"
+                                                                  for name in settled]:
         shutil.copy(folder / name, record / name)
 
     print(f"error_mv = {error_mv:.3f}")
-    print(f"rise_agreement_pct = {agreement:.2f}")
-    print(f"model_rise_us = {model_rise * 1e6:.3f}")
-    print(f"transistor_rise_us = {transistor_rise * 1e6:.3f}")
+    print(f"rise_agreement_pct = {rise['agreement']:.2f}")
+    print(f"model_rise_us = {rise['model'] * 1e6:.3f}")
+    print(f"transistor_rise_us = {rise['transistor'] * 1e6:.3f}")
     print(f"offset_sigma_mv = {sigmas[1] * 1e3:.3f}")
     print(f"worst_code = {worst_code}")
     print(f"inl_lsb = {np.max(np.abs(linear['inl_lsb'])):.4f}")
     print(f"dnl_lsb = {np.max(np.abs(linear['dnl_lsb'])):.4f}")
     print(f"noise_uv = {noise['total'] * 1e6:.2f}")
-    print(f"model_boost_openings = {wave['openings']}")
+    print(f"model_boost_openings = {rise['wave']['openings']}")
+    print(f"fall_agreement_pct = {fall['agreement']:.2f}")
+    print(f"model_fall_us = {fall['model'] * 1e6:.3f}")
+    print(f"transistor_fall_us = {fall['transistor'] * 1e6:.3f}")
+    print(f"half_rise_agreement_pct = {half['agreement']:.2f}")
+    print(f"model_half_rise_us = {half['model'] * 1e6:.3f}")
+    print(f"transistor_half_rise_us = {half['transistor'] * 1e6:.3f}")
     return 0
 
 

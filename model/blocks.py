@@ -5,12 +5,19 @@ import math
 
 import numpy as np
 
-from model import spice
+from model import accuracy, spice
 from model.spice import SpiceError, read_figures, read_raw, read_table
 
 LEVELS = (0.2, 0.9, 1.6)
 STEP_AT_US = 5.0
-STEP_HOLD_US = 45.0
+SELECT_AT_US = 0.1
+SELECT_HOLD_US = 0.05
+
+# code edges of the model's steps in the order one transient makes them, each with the hold
+# after it that bench/step.sp and bench/partial.sp give it
+EDGES = {"rise":      (0, 31, 45.0),
+         "fall":      (31, 0, 45.0),
+         "half_rise": (0, 16, 30.0)}
 
 SOURCES = """
 VDD   vdd   0     {vdd}
@@ -127,25 +134,34 @@ VO    out   0     0.9
 VPU   pub   0     {vdd}
 VBN   db    0     {vdd}
 VBS   sw    0     0
-XBUF  inp inn out gate pub vbp db sw vdd vdd vddo 0 tachy_buffer
+VFN   df    0     {vdd}
+XBUF  inp inn out gate pub vbp db sw df vdd vddo 0 tachy_buffer
 """
 
 
-def first_stage(runner, vdd, inp):
-    """Current the first stage sinks from GATE, over INN and GATE, idle and boosted."""
-    body = held_buffer(vdd, inp)
-    control = f"""
-dc {sweep("VN", GRID_INN)} {sweep("VG", GRID_GATE)}
-wrdata first_idle.txt -i(vg)
-alter vbn dc = 0
-alter vbs dc = {vdd}
-dc {sweep("VN", GRID_INN)} {sweep("VG", GRID_GATE)}
-wrdata first_boosted.txt -i(vg)
-"""
-    runner.run("first", body, control)
-    return {state: nested(read_table(runner.path(f"first_{state}.txt"), 1),
-                          GRID_INN, GRID_GATE)
-            for state in ("idle", "boosted")}
+# detector outputs DB, SW and DF of each first-stage state, as fractions of VDD
+FIRST_STATES = {"idle": (1, 0, 1), "boosted": (0, 1, 1), "fall": (1, 0, 0)}
+
+
+def first_stage(runner, vdd, inputs):
+    """Current the first stage sinks from GATE, over INN and GATE, at each input level.
+
+    The states are idle, boosted (slew tail and degeneration bypass) and fall (slew tail
+    alone, as DF enables it).
+    """
+    body = held_buffer(vdd, inputs[0])
+    control = []
+    for index, level in enumerate(inputs):
+        control.append(f"alter vp dc = {level}")
+        for state, (boostn, boost, falln) in FIRST_STATES.items():
+            control += [f"alter vbn dc = {boostn * vdd}", f"alter vbs dc = {boost * vdd}",
+                        f"alter vfn dc = {falln * vdd}",
+                        f"dc {sweep('VN', GRID_INN)} {sweep('VG', GRID_GATE)}",
+                        f"wrdata first_{index}_{state}.txt -i(vg)"]
+    runner.run("first", body, "\n".join(control))
+    return [{state: nested(read_table(runner.path(f"first_{index}_{state}.txt"), 1),
+                           GRID_INN, GRID_GATE) for state in FIRST_STATES}
+            for index in range(len(inputs))]
 
 
 def second_stage(runner, vdd):
@@ -562,7 +578,7 @@ let load_gm = -(i(vmb)[2] - i(vmb)[0]) / {2 * delta}
 # Tree output at every code, and the buffer's DC transfer
 # ------------------------------------------------------------------------------
 def code_levels(runner):
-    """Tree output of every code held, and the delay of the 0 to 31 edge."""
+    """Tree output of every code held, and the delay of each model edge."""
     shifters = f"""
 XLS0  d0 dn0 s0 sn0 vdd 0 tachy_levelshift
 XLS1  d1 dn1 s1 sn1 vdd 0 tachy_levelshift
@@ -586,16 +602,46 @@ XTREE {TAPS} s0 s1 s2 s3 s4 sn0 sn1 sn2 sn3 sn4 vin vdd 0 tachy_tree
     values = read_figures(log, [f"level_{code}" for code in range(32)])
     levels = np.array([values[f"level_{code}"] for code in range(32)])
 
-    # the full-scale edge in time
-    body = BIAS + STRING + code_sources([(0, 0), (0.1, 31)]) + shifters
-    runner.run("select", body, "tran 0.1n 0.3u\nwrdata select.txt v(vin)")
+    # the edges of the model's steps in time
+    schedule, end = edge_schedule(SELECT_AT_US, [SELECT_HOLD_US] * len(EDGES))
+    body = BIAS + STRING + code_sources(schedule) + shifters
+    runner.run("select", body, f"tran 0.1n {end:.4f}u\nwrdata select.txt v(vin)")
     table = read_table(runner.path("select.txt"), 1)
+    edges = [(at, levels[before], levels[after])
+             for (_, before), (at, after) in zip(schedule[:-1], schedule[1:])]
+    return {"levels": levels, "select_delay": dict(zip(EDGES, select_delays(table, edges)))}
+
+
+def edge_schedule(first_us, holds_us):
+    """Codes that make the model's edges in order, as (time in us, code), and the end in us."""
+    schedule, time = [(0, next(iter(EDGES.values()))[0])], first_us
+    for (start, end, _), hold in zip(EDGES.values(), holds_us):
+        if start != schedule[-1][1]:
+            raise SpiceError(f"an edge from code {start} follows code {schedule[-1][1]}")
+        schedule.append((time, end))
+        time += hold
+    return schedule, time
+
+
+def select_delays(table, edges):
+    """Time from each code edge to the tree output's first pass of its mid level.
+
+    Each edge is (time in us, level before, level after), and the output must cross within
+    the time to the next edge.
+    """
     time, vin = table[:, 0], table[:, 1]
-    start, end = vin[0], vin[-1]
-    crossing = np.flatnonzero((time > 0.1e-6) & (vin > (start + end) / 2))
-    if not len(crossing) or end - start < 1.0:
-        raise SpiceError("the tree output did not make the 0 to 31 step")
-    return {"levels": levels, "select_delay": time[crossing[0]] - 0.1e-6}
+    delays = []
+    for k, (at, before, after) in enumerate(edges):
+        start = at * 1e-6
+        end = edges[k + 1][0] * 1e-6 if k + 1 < len(edges) else time[-1]
+        inside = np.flatnonzero((time > start) & (time <= end))
+        if abs(after - before) < accuracy.LSB / 2 or not len(inside):
+            raise SpiceError(f"the edge at {at} us has no step or no points")
+        beyond = (vin[inside] - (before + after) / 2) * np.sign(after - before) > 0
+        if not beyond.any() or abs(vin[inside[-1]] - after) > accuracy.LSB / 4:
+            raise SpiceError(f"the tree output did not make the step at {at} us")
+        delays.append(time[inside[np.argmax(beyond)]] - start)
+    return delays
 
 
 def transfer(runner):
@@ -638,10 +684,14 @@ write noise.raw all
 
 
 # ------------------------------------------------------------------------------
-# Transistor rising step of the whole channel
+# Transistor steps of the whole channel
 # ------------------------------------------------------------------------------
-def transistor_step(runner):
-    schedule = [(0, 0), (STEP_AT_US, 31)]
+STEP_COLUMNS = ("vin", "out", "far", "gate", "pub", "sw", "pullup", "df")
+
+
+def transistor_steps(runner):
+    """The model's edges in one transient, each edge's table from its code edge."""
+    schedule, end = edge_schedule(STEP_AT_US, [hold for _, _, hold in EDGES.values()])
     body = SOURCES + STRING + code_sources(schedule) + f"""
 .include netlist/tachy_channel.sp
 .include bench/line.sp
@@ -650,12 +700,32 @@ XDUT  vdd vddo 0 ibias d0 d1 d2 d3 d4 dn0 dn1 dn2 dn3 dn4
 XLINE out far tachy_line
 """ + IDLE_START.replace("v(", "v(xdut.")
     control = f"""
-save far out v(xdut.vin) v(xdut.gate) v(xdut.pub) v(xdut.sw) vddo#branch
-tran 5n {STEP_AT_US + STEP_HOLD_US}u
-wrdata step.txt v(xdut.vin) v(out) v(far) v(xdut.gate) v(xdut.pub) v(xdut.sw) i(vddo)
+save far out v(xdut.vin) v(xdut.gate) v(xdut.pub) v(xdut.sw) v(xdut.df) vddo#branch
+tran 5n {end:.4f}u
+wrdata step.txt v(xdut.vin) v(out) v(far) v(xdut.gate) v(xdut.pub) v(xdut.sw) i(vddo) v(xdut.df)
 """
     runner.run("step", body, control)
-    table = read_table(runner.path("step.txt"), 7)
-    table[:, 0] -= STEP_AT_US * 1e-6
-    table[:, 7] = -table[:, 7]
-    return table
+    table = read_table(runner.path("step.txt"), len(STEP_COLUMNS))
+    table[:, 1 + STEP_COLUMNS.index("pullup")] *= -1
+    return edge_windows(table, [at for at, _ in schedule[1:]] + [end])
+
+
+def edge_windows(table, times_us):
+    """Rows of a transient from each edge to the next, time counted from the edge.
+
+    times_us holds every edge and then the end of the last hold. Each window starts at the
+    edge before (or at the start) and ends at its own hold's end, whose last point is the
+    final level.
+    """
+    time = table[:, 0]
+    windows = []
+    for k, at in enumerate(times_us[:-1]):
+        begin = times_us[k - 1] * 1e-6 if k else time[0]
+        finish = times_us[k + 1] * 1e-6
+        inside = (time >= begin) & (time <= finish * (1 + 1e-9))
+        if time[-1] < finish * (1 - 1e-9) or not np.any(inside & (time > at * 1e-6)):
+            raise SpiceError(f"the transient does not cover the hold after {at} us")
+        window = table[inside].copy()
+        window[:, 0] -= at * 1e-6
+        windows.append(window)
+    return dict(zip(EDGES, windows))

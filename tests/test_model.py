@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_model.py  measurement code of the error and settling model
 # ==============================================================================
+import json
 import math
 import sys
 from pathlib import Path
@@ -242,6 +243,93 @@ def test_fall_schedule_stays_clear_of_the_rise_detector():
     assert min(levels) == pytest.approx(0.5965) and max(levels) == pytest.approx(0.7765)
     assert bounds["slow_rise"][0] == pytest.approx(2.0)
     assert bounds["fast_fall"][1] - bounds["fast_fall"][0] == pytest.approx(0.18 / 0.8)
+
+
+# ------------------------------------------------------------------------------
+# Edges of the transistor run and of the tree
+# ------------------------------------------------------------------------------
+def test_edge_schedule_chains_the_model_edges():
+    schedule, end = blocks.edge_schedule(5.0, [45.0, 45.0, 30.0])
+    assert schedule == [(0, 0), (5.0, 31), (50.0, 0), (95.0, 16)]
+    assert end == pytest.approx(125.0)
+
+
+def test_edge_windows_cut_the_transient_at_each_edge():
+    time = np.linspace(0, 125e-6, 1251)
+    table = np.column_stack([time, time * 2])
+    windows = blocks.edge_windows(table, [5.0, 50.0, 95.0, 125.0])
+    assert list(windows) == list(blocks.EDGES)
+    rise, fall, half = windows.values()
+    assert rise[0, 0] == pytest.approx(-5e-6) and rise[-1, 0] == pytest.approx(45e-6)
+    assert fall[0, 0] == pytest.approx(-45e-6) and fall[-1, 0] == pytest.approx(45e-6)
+    assert half[-1, 0] == pytest.approx(30e-6) and half[-1, 1] == pytest.approx(250e-6)
+    with pytest.raises(SpiceError):
+        blocks.edge_windows(table[:1000], [5.0, 50.0, 95.0, 125.0])
+
+
+def test_select_delays_of_a_rising_and_a_falling_edge():
+    time = np.linspace(0, 0.3e-6, 3001)
+    vin = np.where(time < 0.103e-6, 0.2, np.where(time < 0.205e-6, 1.6, 0.2))
+    table = np.column_stack([time, vin])
+    delays = blocks.select_delays(table, [(0.1, 0.2, 1.6), (0.2, 1.6, 0.2)])
+    assert delays == pytest.approx([3e-9, 5e-9], abs=1e-10)
+    with pytest.raises(SpiceError):
+        blocks.select_delays(table, [(0.1, 0.2, 1.6), (0.2, 1.6, 0.9)])
+
+
+# ------------------------------------------------------------------------------
+# Settling of a fall on a buffer of known parts
+# ------------------------------------------------------------------------------
+def known_buffer(trip):
+    """A buffer with a tanh pair, an exponential sink and pull-up, and the real line."""
+    case = json.loads((CASES / "buffer_fall.json").read_text())
+
+    def first(tail):
+        row = -tail * np.tanh((blocks.GRID_INN - case["input_v"]) / case["pair_v"])
+        return np.tile(row, (len(blocks.GRID_GATE), 1))
+
+    sink = np.minimum(case["idle_a"] * np.exp((blocks.GRID_SECOND_GATE - case["idle_gate_v"]) /
+                                              case["sink_slope_v"]), case["sink_max_a"])
+    pub = np.round(np.arange(1.2, 3.301, 0.01), 3)
+    pullup = case["idle_a"] * np.exp((case["vbp"] - pub) / case["pullup_slope_v"])
+    slewing = first(case["tail_a"] + case["slew_tail_a"])
+    scalars = ("rz", "c_gate", "c_miller", "c_out", "select_delay", "trip_gate", "delay_open",
+               "release_gate", "delay_close", "coupling", "kick", "drain_coupling",
+               "bleed_onset", "bleed", "settle", "vbp", "fall_delay_trip",
+               "fall_delay_release")
+    return case, {
+        "first": {"idle": first(case["tail_a"]), "boosted": slewing, "fall": slewing},
+        "second": {"sink": np.tile(sink, (len(blocks.GRID_OUT), 1)),
+                   "pullup": np.tile(pullup, (len(blocks.GRID_OUT), 1)), "pub_grid": pub},
+        "floor": np.zeros(len(blocks.GRID_GATE)),
+        "grid_inn": blocks.GRID_INN, "grid_gate": blocks.GRID_GATE,
+        "grid_out": blocks.GRID_OUT, "grid_second_gate": blocks.GRID_SECOND_GATE,
+        "line_r": [case["line_ohm"] / 10] * 10, "line_c": [case["line_f"] / 10] * 10,
+        "start": {"gate": case["idle_gate_v"], "out": case["start_v"]},
+        "fall_trip_gate": trip, "fall_release_gate": trip - case["fall_hysteresis_v"],
+        **{name: case[name] for name in scalars}}
+
+
+def slew(wave, high=1.2, low=0.6):
+    begin, end = np.interp([-high, -low], -wave["out"], wave["time"])
+    return (high - low) / (end - begin)
+
+
+def test_fall_slews_on_the_slew_tail_while_the_fall_detector_is_tripped():
+    case, parameters = known_buffer(trip=0.66)
+    fall_time, wave = settling.step_time(parameters, 20e-6)
+    assert wave["fall_trips"] == 1 and wave["fall"][-1] == 0
+    assert wave["openings"] == 0 and np.all(wave["pub"] == case["vbp"])
+    tail = case["tail_a"] + case["slew_tail_a"]
+    assert slew(wave) == pytest.approx(tail / case["c_miller"], rel=0.02)
+    assert wave["far"][-1] == pytest.approx(case["input_v"], abs=1e-3)
+
+    # a trip level GATE never reaches leaves the fall on the main tail
+    _, parameters = known_buffer(trip=0.94)
+    slow_time, wave = settling.step_time(parameters, 20e-6)
+    assert wave["fall_trips"] == 0
+    assert slew(wave) == pytest.approx(case["tail_a"] / case["c_miller"], rel=0.02)
+    assert 2 * fall_time < slow_time
 
 
 # ------------------------------------------------------------------------------
