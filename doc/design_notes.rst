@@ -758,3 +758,177 @@ and a half-scale overshoot of 26.8 and 41.1 mV.
 The bleed stack's inner nodes float in silicon too, at a level set by leakage. A switch at the top
 of the stack would tie them to VSS through the stack, at the cost of their charge drawn from PUB
 each time the switch opens; that change is not made here.
+
+17 The model's fall and half-scale rise
+=======================================
+
+The model of note 12 was revised three times against the rising agreement and was checked by no
+figure it had not been fitted on. It now also predicts the full-scale fall (code 31 to 0) and the
+half-scale rise (code 0 to 16) from block runs of the same kind, and no parameter or equation was
+set from the new figures. Each edge takes the first-stage tables at the tree level after it, the
+operating point at the level before it, and its own tree delay from one select transient in which
+the edges come 50 ns apart (2.4 to 3.9 ns over the corners). The first stage is swept in three
+states at each of the three input levels: idle, boosted, and fall (DF low, DB high, SW low).
+
+While DF is tripped and the switch is closed, the node equations of note 12 take the following
+form.
+
+- C_G dV_G/dt = -I_1F(V_INN, V_G) - I_Z at GATE, where I_1F is the first stage with the slew
+  tail on and the degeneration in place. The GATE floor is off, because it is enabled from SW.
+- dV_PUB/dt = (V_BP - V_PUB) / tau_S at PUB, the closed switch as in the idle state.
+- DF trips t_FT after GATE rises past V_FT and releases t_FR after GATE falls past V_FR.
+
+With the switch open the boosted table applies whatever DF does, because XMTE and XMTF enable the
+same slew tail. A detector that finds GATE already past its next level when it changes state
+changes back after its delay. Neither case arises on the three edges at any corner. The block run
+`fall` forces GATE above its idle level at 1.6 V, at 0.05 and 0.4 V/us up and at 0.1 and 0.8 V/us
+down, and never low enough to trip the rise detector. Each edge of DF (at VDD/2) is placed on its
+ramp extended past the ramp's end, and the two rates each way give a level and a delay, as the
+boost run does for the switch. The fall state is physics that the rise never reaches, because DF
+does not trip on the rise in the model or in the transistor run at any corner. The rise agreement
+is 0.88% at tt before and after the change. The model rise at fs_hot moved from 3.5430 to 3.5427 us
+because FALLN of the held buffer now stands on its own source, which moves the first-stage tables
+by 1e-14 A.
+
+The transistor reference is one transient that holds code 0 for 5 us and then steps to 31, to 0 and
+to 16, with holds of 45, 45 and 30 us as in the step and partial benches. Its rise gives the
+same figure as the earlier run of 50 us. A single model bench run at tt took 2 min 37 s before
+the change and 4 min 40 s after it, with the machine shared in both runs. The step transient grew
+from 50 to 125 us, and the first-stage run from two sweeps to nine.
+
+The fall detector figures from the block run are given in the following table (levels above idle
+GATE at 1.6 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip (mV)
+     - Trip delay (ns)
+     - Release (mV)
+     - Release delay (ns)
+   * - tt
+     - 56.7
+     - 89
+     - 18.4
+     - 135
+   * - ss_cold
+     - 52.0
+     - 81
+     - 17.0
+     - 114
+   * - ff_hot
+     - 63.8
+     - 98
+     - 21.7
+     - 160
+   * - sf_cold
+     - 51.4
+     - 81
+     - 16.6
+     - 112
+   * - fs_hot
+     - 64.5
+     - 98
+     - 22.1
+     - 162
+
+In the model as in the transistor run, DF trips once on every fall and never on a rise, and the
+switch opens once on every rise and never on the fall. The model's DF trips 75 to 107 ns and
+releases 63 to 95 ns before the transistors' does.
+
+The figures of one run at the five corners (`signoff sim signoff/channel.toml model --corner
+tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2`, extracted buffer and boost) are given in the following
+table. Times are in us from the code edge, agreement in percent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rise, model
+     - Rise, transistors
+     - Rise agreement
+     - Fall, model
+     - Fall, transistors
+     - Fall agreement
+     - Half rise, model
+     - Half rise, transistors
+     - Half rise agreement
+   * - tt
+     - 2.732
+     - 2.756
+     - 0.88
+     - 1.814
+     - 1.878
+     - 3.41
+     - 2.789
+     - 2.738
+     - 1.87
+   * - ss_cold
+     - 2.963
+     - 2.986
+     - 0.78
+     - 1.943
+     - 2.019
+     - 3.77
+     - 1.771
+     - 1.758
+     - 0.79
+   * - ff_hot
+     - 3.655
+     - 3.630
+     - 0.69
+     - 2.438
+     - 2.401
+     - 1.51
+     - 3.057
+     - 3.105
+     - 1.55
+   * - sf_cold
+     - 2.859
+     - 2.877
+     - 0.61
+     - 1.931
+     - 1.999
+     - 3.39
+     - 2.427
+     - 1.762
+     - 37.78
+   * - fs_hot
+     - 3.543
+     - 2.695
+     - 31.45
+     - 1.710
+     - 2.324
+     - 26.43
+     - 3.073
+     - 3.091
+     - 0.57
+
+Three figures miss 15%: the rise at fs_hot (31.45%), the fall at fs_hot (26.43%) and the
+half-scale rise at sf_cold (37.78%). The rise at fs_hot misses with the model as it stood before
+this change as well (31.46% on the same netlists), so row model_agreement fails there. In each miss
+the far end passes its final level by close to the 20 mV band, and one side stays inside the band
+while the other leaves it for the length of the overshoot. The peaks past the final level are given
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Model (mV)
+     - Transistors (mV)
+   * - Rise, fs_hot
+     - 20.7
+     - 18.2
+   * - Fall, fs_hot
+     - 18.6
+     - 20.9
+   * - Half rise, sf_cold
+     - 20.3
+     - 18.2
+
+On every edge the model's peak lies within 3 mV of the transistors' (41.1 and 41.0 mV on the half
+rise at ff_hot). The settling
+time jumps where a peak meets the band, so its agreement cannot hold 15% there however close the
+waveforms are. The fall and half-rise figures are printed at every corner and carry no row.
