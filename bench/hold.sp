@@ -14,7 +14,9 @@ IREF  ib    0     1u
 
 .control
 save far vddo#branch
-tran 10n 140u
+* ngspice caps the step at the print step unless a maximum is given. The figures are
+* levels and currents at the end of each hold, which a 100 ns step leaves unchanged.
+tran 10n 140u 0 100n
 let pullup = -i(vddo)
 meas tran held_high find pullup at=49.9u
 meas tran held_low  find pullup at=94.9u

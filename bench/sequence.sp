@@ -23,7 +23,9 @@ CT31  t31   0     34p
 
 .control
 set filetype=binary
-tran 10n 360u
+* ngspice caps the step at the print step unless a maximum is given. The figures are
+* levels and currents at the end of each hold, which a 100 ns step leaves unchanged.
+tran 10n 360u 0 100n
 write sequence.raw
 
 * each line: settled at 15 us, level at the end of the 30 us line

@@ -22,7 +22,9 @@ CT31  t31   0     34p
 
 .control
 save far vddo#branch v(xdut.sw)
-tran 10n 190u
+* ngspice caps the step at the print step unless a maximum is given. The figures are
+* levels and currents at the end of each hold, which a 100 ns step leaves unchanged.
+tran 10n 190u 0 100n
 let pullup = -i(vddo)
 
 * pull-up after the wake against its value after a full-scale fall and rise
