@@ -29,6 +29,10 @@ let pullup = -i(vddo)
 meas tran high find v(far) at=49.9u
 meas tran low  find v(far) at=94.9u
 
+* A far end that stepped the wrong way settles on its own levels as well, so the settling
+* figures stand only where both held levels are within half an LSB of codes 31 and 0.
+let levels_held = (abs(high - 1.6012) lt 0.0226) * (abs(low - 0.2) lt 0.0226)
+
 * last exit from the 20 mV band after each edge
 let rise_err = abs(v(far) - high) - 0.02
 let fall_err = abs(v(far) - low) - 0.02
@@ -58,6 +62,11 @@ let open_before = switch_gate[0,points-2] gt 0.5
 let in_rise = (time[1,points-1] gt 5u) * (time[1,points-1] lt 49.9u)
 let boost_openings = mean(((open_now - open_before) gt 0.5) * in_rise) * (points - 1)
 
+* A count of edges stands only where its detector is idle at both ends of the window.
+meas tran switch_start find switch_gate at=4.9u
+meas tran switch_high  find switch_gate at=49.9u
+let switch_closed = (switch_start lt 0.5) * (switch_high lt 0.5)
+
 * fall detector trips during the fall, DF low
 let fall_gate = v(xdut.df) / v(vdd)
 let tripped_now = fall_gate[1,points-1] lt 0.5
@@ -67,11 +76,21 @@ let fall_openings = mean(((tripped_now - tripped_before) gt 0.5) * in_fall) * (p
 let in_rise_late = (time[1,points-1] gt 5u) * (time[1,points-1] lt 49.9u)
 let fall_openings_rise = mean(((tripped_now - tripped_before) gt 0.5) * in_rise_late) * (points - 1)
 
+* DF idle at the ends of both windows
+meas tran fall_start find fall_gate at=4.9u
+meas tran fall_high  find fall_gate at=49.9u
+meas tran fall_low   find fall_gate at=94.9u
+let fall_idle_rise = (fall_start gt 0.5) * (fall_high gt 0.5)
+let fall_idle_fall = (fall_high gt 0.5) * (fall_low gt 0.5)
+
 * trips of either detector before the first code edge, where the operating point's hold on DF
 * has just been released
 let in_start = time[1,points-1] lt 4.9u
 let start_trips = mean(((tripped_now - tripped_before) gt 0.5) * in_start) * (points - 1)
 let start_trips = start_trips + mean(((open_now - open_before) gt 0.5) * in_start) * (points - 1)
+
+* A detector already tripped at the first time point shows no edge, so it counts as a trip.
+let start_trips = start_trips + (fall_gate[0] lt 0.5) + (switch_gate[0] gt 0.5)
 
 * fall trip level, GATE above its level before the fall
 meas tran gate_held find v(xdut.gate) at=49.9u
@@ -91,14 +110,23 @@ meas tran trip when v(xdut.xbst.det)=0.1 rise=1 from=5u
 meas tran open when switch_gate=0.5 rise=1 from=5u
 let switch_ns = (open - trip) * 1e9
 
-echo "rise_us = $&rise_us"
-echo "fall_us = $&fall_us"
-echo "rise_slew = $&rise_slew"
-echo "fall_slew = $&fall_slew"
-echo "overshoot_mv = $&overshoot_mv"
-echo "boost_openings = $&boost_openings"
-echo "fall_openings = $&fall_openings"
-echo "fall_openings_rise = $&fall_openings_rise"
+* figures whose levels and detector states stand
+if levels_held > 0.5
+  echo "rise_us = $&rise_us"
+  echo "fall_us = $&fall_us"
+  echo "rise_slew = $&rise_slew"
+  echo "fall_slew = $&fall_slew"
+  echo "overshoot_mv = $&overshoot_mv"
+end
+if switch_closed > 0.5
+  echo "boost_openings = $&boost_openings"
+end
+if fall_idle_fall > 0.5
+  echo "fall_openings = $&fall_openings"
+end
+if fall_idle_rise > 0.5
+  echo "fall_openings_rise = $&fall_openings_rise"
+end
 echo "fall_trip_mv = $&fall_trip_mv"
 echo "start_trips = $&start_trips"
 echo "boost_ua = $&boost_ua"

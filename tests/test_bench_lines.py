@@ -1,0 +1,216 @@
+# ==============================================================================
+# test_bench_lines.py  bench measurement lines on ideal stand-ins
+# ==============================================================================
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+import crossings  # noqa: E402
+
+CASES = Path(__file__).parent / "cases" / "bench_lines"
+ROWS = crossings.load_config("signoff/channel.toml")[1]
+ABSENT = "absent"
+NO_VALUE = "no value"
+ERRORS = "ngspice errors"
+CLEAN = "no errors"
+
+
+# ------------------------------------------------------------------------------
+# Decks and runs
+# ------------------------------------------------------------------------------
+def control_block(path):
+    """The .control block of a bench, as its file holds it now."""
+    blocks = re.findall(r"(?ims)^\.control\s*$.*?^\.endc\s*$", path.read_text())
+    assert len(blocks) == 1, f"{path} holds {len(blocks)} .control blocks"
+    return blocks[0]
+
+
+def edited(text, changes, added=()):
+    """A stand-in with whole element lines replaced, or dropped where the change is None."""
+    wanted = {name.lower(): line for name, line in changes.items()}
+    lines, found, skipping = [], set(), False
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not skipping:
+                lines.append(line)
+            continue
+        words = line.split()
+        name = words[0].lower() if words else ""
+        skipping = name in wanted
+        if skipping:
+            found.add(name)
+            if wanted[name] is not None:
+                lines.append(wanted[name])
+        else:
+            lines.append(line)
+    missing = sorted(set(wanted) - found)
+    assert not missing, f"the stand-in has no element {', '.join(missing)}"
+    return "\n".join(lines + list(added))
+
+
+class Run:
+    """Figures and the first simulator error of one stand-in deck."""
+
+    def __init__(self, log, returncode):
+        self.log = log
+        self.returncode = returncode
+        self.figures, self.error = crossings.read_log(log)
+
+    def value(self, name):
+        printed = self.figures.get(name, [])
+        if not printed:
+            return ABSENT
+        assert len(printed) == 1, f"{name} printed {len(printed)} times"
+        number = crossings.number(printed[0])
+        return NO_VALUE if number is None else number
+
+    def errors(self):
+        return ERRORS if self.error or self.returncode else CLEAN
+
+    def passes(self, figure):
+        """Whether every binding sign-off row on the figure would take this run."""
+        rows = [row for row in ROWS if row["figure"] == figure and not row.get("stretch")]
+        assert rows, f"no sign-off row judges {figure}"
+        printed = self.figures.get(figure.split(".", 1)[1], [])
+        return self.errors() == CLEAN and all(
+            crossings.judge(printed, row, None)[1] == "meets" for row in rows)
+
+
+class Runs:
+    """Stand-in decks simulated once each, in one folder."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.done = {}
+
+    def get(self, bench, variant="known", stand_in=None, deck=None):
+        deck = deck or ROOT / "bench" / f"{bench}.sp"
+        key = (bench, variant, deck)
+        if key not in self.done:
+            changes = dict(VARIANTS[stand_in or bench][variant])
+            added = changes.pop("added", ())
+            netlist = edited((CASES / f"{stand_in or bench}.sp").read_text(), changes, added)
+            folder = self.folder / f"{bench}_{variant}_{len(self.done)}"
+            folder.mkdir()
+            (folder / "deck.sp").write_text(
+                f"* {bench} bench lines on the {variant} stand-in\n{netlist}\n"
+                f"{control_block(deck)}\n.end\n")
+            # The empty folder as the start-up folder keeps a user's .spiceinit out.
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                                    text=True, timeout=120,
+                                    env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+            log = result.stdout + result.stderr
+            (folder / "deck.log").write_text(log)
+            self.done[key] = Run(log, result.returncode)
+        return self.done[key]
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    return Runs(tmp_path_factory.mktemp("bench_lines"))
+
+
+def check_known(run, known):
+    assert run.errors() == CLEAN, run.error
+    for name, value in known.items():
+        assert run.value(name) == pytest.approx(value, rel=1e-3, abs=1e-6), name
+
+
+def check_refused(run, bench, figure, outcome, errors, known):
+    """The figure is absent, has no value or is off its known answer, and cannot pass."""
+    value = run.value(figure)
+    if isinstance(outcome, str):
+        assert value == outcome
+    else:
+        assert value == pytest.approx(outcome, rel=1e-3, abs=1e-6)
+        assert value != pytest.approx(known[figure], rel=1e-3, abs=1e-6)
+    assert run.errors() == errors, run.error
+    assert not run.passes(f"{bench}.{figure}")
+
+
+# ------------------------------------------------------------------------------
+# Stand-in variants
+# ------------------------------------------------------------------------------
+VARIANTS = {
+    "step": {
+        "known": {},
+        "far_inverted": {
+            "VFAR": "VFAR far 0 pwl(0 1.6012 5u 1.6012 6u 0.16 7u 0.16 9u 0.2 50u 0.2 "
+                    "52u 1.5612 54u 1.6012)"},
+        "far_missing": {"VFAR": None},
+        "switch_inverted": {"VSW": "VSW sw 0 pwl(0 {vdd} 5.19u {vdd} 5.21u 0 6.5u 0 6.52u {vdd})"},
+        "switch_missing": {"VSW": None},
+        "fall_inverted": {"VDF": "VDF df 0 pwl(0 0 50.19u 0 50.21u {vdd} 51.5u {vdd} 51.52u 0)"},
+        "fall_early": {"VDF": "VDF df 0 pwl(0 {vdd} 2.19u {vdd} 2.21u 0 3.5u 0 3.52u {vdd})"},
+        "fall_missing": {"VDF": None},
+        "pullup_late": {"IPULL": "IPULL vddo 0 pwl(0 5u 5u 5u 5.5u 20u 50u 20u 55u 5.5u 95u 5.5u)"},
+        "vddo_missing": {"VDDO": None, "IPULL": None},
+    },
+}
+
+
+# ------------------------------------------------------------------------------
+# Step bench
+# ------------------------------------------------------------------------------
+# The rise last leaves code 31's band at 8 us and the fall enters code 0's at 53 us. The
+# slews are the ramps' own, the switch opens 50 ns after the detector, and GATE stands
+# 40 mV over its held level at the fall trip.
+STEP = {"rise_us": 3.0, "fall_us": 3.0, "rise_slew": 1.4412, "fall_slew": 0.6806,
+        "overshoot_mv": 40.0, "boost_openings": 1, "fall_openings": 1, "fall_openings_rise": 0,
+        "fall_trip_mv": 40.0, "start_trips": 0, "boost_ua": 20.0, "switch_ns": 50.0,
+        "rearm_ratio": 1.1}
+
+
+def test_step_lines_give_the_known_answers(runs):
+    check_known(runs.get("step"), STEP)
+
+
+@pytest.mark.parametrize("figure, variant, outcome, errors", [
+    # far end stepped the other way, so neither held level is its code's, and the fall's
+    # slew finds no falling edge
+    ("rise_us", "far_inverted", ABSENT, ERRORS),
+    ("fall_us", "far_inverted", ABSENT, ERRORS),
+    ("overshoot_mv", "far_inverted", ABSENT, ERRORS),
+    ("rise_us", "far_missing", ABSENT, ERRORS),
+    ("fall_us", "far_missing", ABSENT, ERRORS),
+    ("overshoot_mv", "far_missing", ABSENT, ERRORS),
+    # switch open at idle and closed during the rise, so no opening can be counted
+    ("boost_openings", "switch_inverted", ABSENT, CLEAN),
+    ("boost_openings", "switch_missing", ABSENT, ERRORS),
+    # DF low at idle and high during the fall
+    ("fall_openings", "fall_inverted", ABSENT, CLEAN),
+    ("fall_openings", "fall_early", 0, ERRORS),
+    ("fall_openings", "fall_missing", ABSENT, ERRORS),
+    # a fall trip before the first code edge, and DF tripped from the first time point
+    ("start_trips", "fall_early", 1, ERRORS),
+    ("start_trips", "fall_inverted", 1, CLEAN),
+    ("start_trips", "switch_inverted", 1, CLEAN),
+    ("start_trips", "fall_missing", NO_VALUE, ERRORS),
+    # pull-up still boosted when the rise's hold ends
+    ("rearm_ratio", "pullup_late", 20 / 5, CLEAN),
+    ("rearm_ratio", "vddo_missing", NO_VALUE, ERRORS),
+])
+def test_step_lines_refuse_a_swapped_edge_or_a_missing_signal(runs, figure, variant, outcome,
+                                                              errors):
+    check_refused(runs.get("step", variant), "step", figure, outcome, errors, STEP)
+
+
+def test_boost_off_copy_of_the_step_lines_prints_its_figures(runs, tmp_path):
+    for name in ("bench/step.sp", "netlist/tachy_boost.sp"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text((ROOT / name).read_text())
+    patch = (ROOT / "bench" / "boost_off.patch").read_text()
+    subprocess.run(["patch", "-s", "-p1", "-d", str(tmp_path)], input=patch, text=True, check=True)
+
+    # The copy drops the fall trip level and the switch delay.
+    run = runs.get("step", deck=tmp_path / "bench" / "step.sp")
+    dropped = ("fall_trip_mv", "switch_ns")
+    check_known(run, {name: value for name, value in STEP.items() if name not in dropped})
+    assert run.value("fall_trip_mv") == ABSENT
+    assert run.value("switch_ns") == ABSENT
