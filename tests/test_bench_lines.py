@@ -152,6 +152,18 @@ VARIANTS = {
         "pullup_late": {"IPULL": "IPULL vddo 0 pwl(0 5u 5u 5u 5.5u 20u 50u 20u 55u 5.5u 95u 5.5u)"},
         "vddo_missing": {"VDDO": None, "IPULL": None},
     },
+    "hold": {
+        "known": {},
+        "pullup_late": {
+            "IPULL": "IPULL vddo 0 pwl(0 5u 5u 5u 5.5u 20u 49.95u 20u 50u 6u 50.5u 20u 94.95u 20u "
+                     "95u 5.5u 95.5u 20u 105u 5u 140u 5u)"},
+        "vddo_missing": {"VDDO": None, "IPULL": None},
+    },
+    "select": {
+        "known": {},
+        "code_20_late": {"VE20": "VE20 tap20 tap19 pwl(0 0 43u 0 43.0005u 0.0452)"},
+        "vin_missing": {"VE32": None},
+    },
 }
 
 
@@ -214,3 +226,48 @@ def test_boost_off_copy_of_the_step_lines_prints_its_figures(runs, tmp_path):
     check_known(run, {name: value for name, value in STEP.items() if name not in dropped})
     assert run.value("fall_trip_mv") == ABSENT
     assert run.value("switch_ns") == ABSENT
+
+
+# ------------------------------------------------------------------------------
+# Hold bench
+# ------------------------------------------------------------------------------
+# pull-up held at 6 uA on code 31, 5.5 uA on code 0 and 5 uA on code 15
+HOLD = {"ratio_high": 1.2, "ratio_low": 1.1}
+
+
+def test_hold_lines_give_the_known_answers(runs):
+    check_known(runs.get("hold"), HOLD)
+
+
+@pytest.mark.parametrize("figure, variant, outcome, errors", [
+    # the boost after each code edge ends only after its hold is sampled
+    ("ratio_high", "pullup_late", 20 / 5, CLEAN),
+    ("ratio_low", "pullup_late", 20 / 5, CLEAN),
+    ("ratio_high", "vddo_missing", NO_VALUE, ERRORS),
+    ("ratio_low", "vddo_missing", NO_VALUE, ERRORS),
+])
+def test_hold_lines_refuse_a_swapped_edge_or_a_missing_signal(runs, figure, variant, outcome,
+                                                              errors):
+    check_refused(runs.get("hold", variant), "hold", figure, outcome, errors, HOLD)
+
+
+# ------------------------------------------------------------------------------
+# Select bench
+# ------------------------------------------------------------------------------
+# taps 9 and 10 swapped, each one LSB off
+SELECT = {"wrong_codes": 2, "worst_vin_mv": 45.2}
+
+
+def test_select_lines_give_the_known_answers(runs):
+    check_known(runs.get("select"), SELECT)
+
+
+@pytest.mark.parametrize("figure, variant, outcome, errors", [
+    # code 20's step arrives 3 us late, after its sample, so it is counted with 9 and 10
+    ("wrong_codes", "code_20_late", 3, CLEAN),
+    # no tree output: every measure fails, and every code counts as wrong
+    ("wrong_codes", "vin_missing", 33, ERRORS),
+])
+def test_select_lines_refuse_a_swapped_edge_or_a_missing_signal(runs, figure, variant, outcome,
+                                                                errors):
+    check_refused(runs.get("select", variant), "select", figure, outcome, errors, SELECT)
