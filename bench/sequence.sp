@@ -35,6 +35,11 @@ let line = 0
 while line < 12
   let at_check = line * 30u + 15u
   let at_end = line * 30u + 29.9u
+
+  * A failed measure leaves the previous line's value in place, so both values are cleared
+  * first and a line without values counts as missed.
+  let checked = 100
+  let ended = 100
   meas tran checked find v(far) at=$&at_check
   meas tran ended find v(far) at=$&at_end
   let settle_err = abs(checked - ended)

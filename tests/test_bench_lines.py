@@ -164,6 +164,16 @@ VARIANTS = {
         "code_20_late": {"VE20": "VE20 tap20 tap19 pwl(0 0 43u 0 43.0005u 0.0452)"},
         "vin_missing": {"VE32": None},
     },
+    "sequence": {
+        "known": {},
+        "line_5_late": {"VL5": "VL5 q5 q4 pwl(0 0 170.5u 0 172.5u 0.7232)"},
+        "far_missing": {"VOFF": None},
+        "line_10_on_code_30": {"VL10": "VL10 q10 q9 pwl(0 0 300.5u 0 302.5u 0.3616)",
+                               "VL11": "VL11 q11 q10 0"},
+        "halted": {"VL10": "VL10 q10 q9 pwl(0 0 300.5u 0 302.5u 0.3616)",
+                   "VL11": "VL11 q11 q10 0",
+                   "added": ["BHALT halt 0 V = sqrt(340u - time)"]},
+    },
 }
 
 
@@ -271,3 +281,39 @@ def test_select_lines_give_the_known_answers(runs):
 def test_select_lines_refuse_a_swapped_edge_or_a_missing_signal(runs, figure, variant, outcome,
                                                                 errors):
     check_refused(runs.get("select", variant), "select", figure, outcome, errors, SELECT)
+
+
+# ------------------------------------------------------------------------------
+# Sequence bench
+# ------------------------------------------------------------------------------
+# line 4 still one LSB away at its check, line 8 30 mV over its code
+SEQUENCE = {"missed_steps": 2, "worst_settle_mv": 45.2, "worst_level_mv": 30.0}
+
+
+def test_sequence_lines_give_the_known_answers(runs):
+    check_known(runs.get("sequence"), SEQUENCE)
+
+
+@pytest.mark.parametrize("figure, variant, outcome, errors", [
+    # the edge into line 5 arrives 20 us late, after its check
+    ("missed_steps", "line_5_late", 3, CLEAN),
+    # no far end: every measure fails, and every line counts as missed
+    ("missed_steps", "far_missing", 12, ERRORS),
+])
+def test_sequence_lines_refuse_a_swapped_edge_or_a_missing_signal(runs, figure, variant,
+                                                                  outcome, errors):
+    check_refused(runs.get("sequence", variant), "sequence", figure, outcome, errors, SEQUENCE)
+
+
+def test_sequence_counts_a_line_without_values_as_missed(runs):
+    # Line 10 lands on code 30's level, which is line 11's own.
+    landed = runs.get("sequence", "line_10_on_code_30")
+    assert landed.errors() == CLEAN
+    assert landed.value("missed_steps") == 3
+
+    # The transient stops at 340 us, so line 11's measures fail. Its values taken from
+    # line 10 would pass it.
+    halted = runs.get("sequence", "halted")
+    assert halted.errors() == ERRORS
+    assert halted.value("missed_steps") == 4
+    assert not halted.passes("sequence.missed_steps")
