@@ -18,20 +18,29 @@ CT31  t31   0     34p
 .control
 save far
 tran 10n 105u
-meas tran low  find v(far) at=59.9u
-meas tran high find v(far) at=104.9u
-let wake_err = abs(v(far) - low) - 0.02
-let rise_err = abs(v(far) - high) - 0.02
+
+* ideal levels of codes 0 and 31, 0.0452 V a code from REFL
+let level_low  = 0.2
+let level_high = 0.2 + 31 * 0.0452
+
+* last exit from the 20 mV band around each level
+let wake_err = abs(v(far) - level_low) - 0.02
+let rise_err = abs(v(far) - level_high) - 0.02
 meas tran wake_end when wake_err=0 cross=last from=0 to=59.9u
 meas tran rise_end when rise_err=0 cross=last from=60u to=104.9u
 let wake_us = (wake_end - 25u) * 1e6
 let rise_us = (rise_end - 60u) * 1e6
 
-* a hot channel can settle on leakage before IBIAS is complete
-if wake_us < 0
-  let wake_us = 0
+* A far end that settles at a wrong level last crosses the band on its way out, so each time
+* stands only where the far end is inside the band at the end of its hold. A hot channel can
+* settle on leakage before IBIAS is complete, which prints as a negative wake time.
+meas tran wake_held find wake_err at=59.9u
+meas tran rise_held find rise_err at=104.9u
+if wake_held < 0
+  echo "wake_us = $&wake_us"
 end
-echo "wake_us = $&wake_us"
-echo "rise_us = $&rise_us"
+if rise_held < 0
+  echo "rise_us = $&rise_us"
+end
 .endc
 .end

@@ -59,9 +59,10 @@ ff_hot and fs_hot, leakage runs the channel before IBIAS and it settles by 24 us
 Fix: a 20 nA bleed from PUB, six sg13_hv_nmos of 0.3 um by 10 um in series biased from VBNC at 1/25
 of the bias diode, with a minimum NMOS on SW at the bottom so that it conducts only while the switch
 is open and draws nothing at idle. The startup bench (schematic) now gives wake_us 2.5 and rise_us
-6.0 at tt, 3.1 and 6.4 at ss_cold and 4.2 and 8.6 at sf_cold. The bench counts a far end that settled
-before IBIAS was complete as a wake time of 0 (ff_hot gives 0 and 5.6 us). The bleed also deepens
-the boost. The step bench rises in 6.0 us at tt (was 7.0 us, boost_ua 21.2) and in 8.7 us at sf_cold
+6.0 at tt, 3.1 and 6.4 at ss_cold and 4.2 and 8.6 at sf_cold. The bench then counted a far end that
+settled before IBIAS was complete as a wake time of 0 (ff_hot gave 0 and 5.6 us). It now judges the
+far end against each code's ideal level, prints such a wake as a negative time and prints no time for
+a far end that ends its hold outside the band. The bleed also deepens the boost. The step bench rises in 6.0 us at tt (was 7.0 us, boost_ua 21.2) and in 8.7 us at sf_cold
 (was 10.0 us) in the full sign-off run, with iq_ua 9.91, the hold ratios and the phase margin at tt unchanged.
 
 A first bleed without the SW device drew its 20 nA from VBP through the closed switch, which raised

@@ -174,6 +174,15 @@ VARIANTS = {
                    "VL11": "VL11 q11 q10 0",
                    "added": ["BHALT halt 0 V = sqrt(340u - time)"]},
     },
+    "startup": {
+        "known": {},
+        "early_right": {"VFAR": "VFAR far 0 pwl(0 0 20u 0.2 60u 0.2 61u 1.6412 62u 1.6412 "
+                                "66u 1.6012)"},
+        "early_wrong": {"VFAR": "VFAR far 0 pwl(0 0 10u 0.3 60u 0.3 61u 1.6412 62u 1.6412 "
+                                "66u 1.6012)"},
+        "rise_inverted": {"VFAR": "VFAR far 0 pwl(0 0 25u 0 27u 0.24 29u 0.2 60u 0.2 61u 0)"},
+        "far_missing": {"VFAR": None},
+    },
 }
 
 
@@ -317,3 +326,33 @@ def test_sequence_counts_a_line_without_values_as_missed(runs):
     assert halted.errors() == ERRORS
     assert halted.value("missed_steps") == 4
     assert not halted.passes("sequence.missed_steps")
+
+
+# ------------------------------------------------------------------------------
+# Startup bench
+# ------------------------------------------------------------------------------
+# in code 0's band 3 us after IBIAS is complete, and in code 31's 4 us after its edge
+STARTUP = {"wake_us": 3.0, "rise_us": 4.0}
+
+
+def test_startup_lines_give_the_known_answers(runs):
+    check_known(runs.get("startup"), STARTUP)
+
+
+def test_startup_prints_an_early_wake_at_the_right_level_as_a_negative_time(runs):
+    # in code 0's band from 18 us, before IBIAS is complete at 25 us
+    early = runs.get("startup", "early_right")
+    check_known(early, {"wake_us": -7.0, "rise_us": 4.0})
+
+
+@pytest.mark.parametrize("figure, variant, outcome, errors", [
+    # settled at 0.3 V by 10 us, far from code 0's 0.2 V
+    ("wake_us", "early_wrong", ABSENT, CLEAN),
+    # far end falls at the code edge instead of rising, so it never crosses code 31's band
+    ("rise_us", "rise_inverted", ABSENT, ERRORS),
+    ("wake_us", "far_missing", ABSENT, ERRORS),
+    ("rise_us", "far_missing", ABSENT, ERRORS),
+])
+def test_startup_lines_refuse_a_wrong_level_or_a_missing_signal(runs, figure, variant, outcome,
+                                                                errors):
+    check_refused(runs.get("startup", variant), "startup", figure, outcome, errors, STARTUP)
