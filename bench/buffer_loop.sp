@@ -37,7 +37,7 @@ foreach level 0.2 0.9 1.6
   ac dec 40 100 100meg
   let gain = -v(out)/v(inn)
   let phase = 180 + 180/pi*cph(gain)
-  meas ac ugf when vdb(out)=0
+  meas ac ugf_hz when vdb(out)=0
   meas ac pm find phase when vdb(out)=0
   if pm < worst
     let worst = pm

@@ -49,9 +49,9 @@ foreach state 1 0
     ac dec 40 100 100meg
     let gain = -v(out)/v(inn)
     let phase = 180 + 180/pi*cph(gain)
-    meas ac ugf when vdb(out)=0
+    meas ac ugf_hz when vdb(out)=0
     meas ac pm find phase when vdb(out)=0
-    let ugf_mhz = ugf / 1e6
+    let ugf_mhz = ugf_hz / 1e6
     if $state = 1
       if pm < pm_rise_tripped
         let pm_rise_tripped = pm

@@ -183,6 +183,7 @@ VARIANTS = {
         "rise_inverted": {"VFAR": "VFAR far 0 pwl(0 0 25u 0 27u 0.24 29u 0.2 60u 0.2 61u 0)"},
         "far_missing": {"VFAR": None},
     },
+    "loop": {"known": {}},
 }
 
 
@@ -356,3 +357,27 @@ def test_startup_prints_an_early_wake_at_the_right_level_as_a_negative_time(runs
 def test_startup_lines_refuse_a_wrong_level_or_a_missing_signal(runs, figure, variant, outcome,
                                                                 errors):
     check_refused(runs.get("startup", variant), "startup", figure, outcome, errors, STARTUP)
+
+
+# ------------------------------------------------------------------------------
+# Loop benches
+# ------------------------------------------------------------------------------
+# 0.5 MHz and 60 degrees at every level, 1 nA from each of DB and DF
+LOOP = {"pm_deg": 60.0, "ugf_mhz_at_0.2": 0.5, "ugf_mhz_at_1.6": 0.5, "pin_na_at_0.9": 2.0}
+LOOP_TRIPPED = {"pm_deg": 60.0, "pm_rise_tripped": 60.0, "pm_tail_on": 60.0,
+                "ugf_mhz_rise_tripped_at_0.9": 0.5, "ugf_mhz_tail_on_at_1.6": 0.5}
+BUFFER_LOOP = {"pm_deg": 60.0, "pm_at_0.2": 60.0}
+
+
+@pytest.mark.parametrize("bench, known", [
+    ("loop", LOOP), ("loop_tripped", LOOP_TRIPPED), ("buffer_loop", BUFFER_LOOP)])
+def test_loop_lines_give_the_known_answers_in_their_units(runs, bench, known):
+    run = runs.get(bench, stand_in="loop")
+    assert run.errors() == CLEAN, run.error
+    for name, value in known.items():
+        assert run.value(name) == pytest.approx(value, rel=2e-3), name
+
+    # each level's unity-gain frequency, printed by its measure, in Hz
+    frequencies = [crossings.number(text) for text in run.figures.get("ugf_hz", [])]
+    assert len(frequencies) == (6 if bench == "loop_tripped" else 3)
+    assert frequencies == pytest.approx([0.5e6] * len(frequencies), rel=2e-3)
