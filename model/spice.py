@@ -110,13 +110,16 @@ class Runner:
             f"{control}\n"
             ".endc\n"
             ".end\n")
+        # Messages on stderr keep their place among the printed lines only with stdout line
+        # buffered, and failures() reads which operating point a message belongs to.
         try:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                                    env=self.environment, capture_output=True,
+            result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name],
+                                    cwd=self.folder, env=self.environment,
+                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                     text=True, timeout=timeout)
         except subprocess.TimeoutExpired:
             raise SpiceError(f"{name}: ngspice timed out")
-        log = result.stdout + result.stderr
+        log = result.stdout
         (self.folder / f"{name}.log").write_text(log)
         bad = failures(log)
         if result.returncode != 0 or bad:
@@ -125,22 +128,6 @@ class Runner:
 
     def path(self, name):
         return self.folder / name
-
-
-def failures(log):
-    """Lines of an ngspice log that void its run.
-
-    A singular matrix at the first operating point is let pass only where gmin or
-    source stepping then completed; an operating point that fell back on a transient
-    leaves the shifters' latches undecided, so it fails.
-    """
-    lines = log.splitlines()
-    bad = [line for line in lines if re.search(r"\berror\b|timestep too small", line, re.I)
-           and "osdi" not in line.lower()]
-    bad += [line for line in lines if re.search(r"transient op", line, re.I)]
-    if not re.search(r"stepping completed", log, re.I):
-        bad += [line for line in lines if re.search(r"singular matrix", line, re.I)]
-    return bad
 
 
 def resolve_includes(text):
@@ -153,6 +140,60 @@ def resolve_includes(text):
         else:
             lines.append(line)
     return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Log screening
+# ------------------------------------------------------------------------------
+FAILURE = re.compile(r"\berror\b|\bfatal\b|osdi\((?:err|fatal)\)|couldn't be loaded|"
+                     r"timestep too small|aborted|transient op|singular matrix|stepping failed",
+                     re.I)
+
+# Messages of an operating point search, each matched as a whole line, with what each means.
+# A search is let pass only where one of its steppings completed, so its singular matrix and
+# failed steppings void the run wherever none completed before the search ended.
+STEPPING = r"(?:[Dd]ynamic gmin|[Tt]rue gmin|spice3 gmin|[Ss]ource) stepping"
+SINGULAR = r"singular matrix:\s+check nodes? \S+(?: and \S+)?|singular matrix detected at .*"
+SEARCH = {
+    "singular":  (rf"Warning: (?:{SINGULAR})", "a point with a node that has no DC path yet"),
+    "started":   (rf"Note: Starting {STEPPING}", "a homotopy begins after the plain solve"),
+    "failed":    (rf"Warning: {STEPPING} failed", "one homotopy gave up and the next begins"),
+    "completed": (rf"Note: {STEPPING} completed", "the point was found, clearing its messages"),
+}
+
+# blank lines and a device model's own messages, which a search may hold without ending
+QUIET = re.compile(r"\s*|OSDI\((?:debug|info)\) .*")
+
+
+def search_message(line):
+    """The kind of an operating point search's message, or None."""
+    for kind, (pattern, _) in SEARCH.items():
+        if re.fullmatch(pattern, line.strip()):
+            return kind
+    return None
+
+
+def failures(log):
+    """Lines of an ngspice log that void its run.
+
+    A singular matrix or a failed stepping passes only where a stepping of that same
+    operating point then completed. An operating point that fell back on a transient
+    leaves the shifters' latches undecided, so it fails.
+    """
+    bad, pending = [], []
+    for line in log.splitlines():
+        kind = search_message(line)
+        if kind == "completed":
+            pending = []
+        elif kind in ("singular", "failed"):
+            pending.append(line)
+        elif kind is None:
+            if FAILURE.search(line):
+                bad.append(line)
+            if not QUIET.fullmatch(line):
+                bad += pending
+                pending = []
+    return bad + pending
 
 
 # ------------------------------------------------------------------------------

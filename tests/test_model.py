@@ -265,12 +265,61 @@ def test_string_sigma_peaks_at_mid_scale_and_is_zero_at_the_ends():
     assert sigma[15] == pytest.approx(sigma[16])
 
 
-def test_log_failures_let_a_recovered_operating_point_pass():
-    recovered = ("Warning: singular matrix:  check node xbuf.nz\n"
-                 "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
-    assert spice.failures(recovered) == []
-    assert spice.failures("Warning: singular matrix:  check node xbuf.nz\n")
-    assert spice.failures("Error: no such vector far\n")
-    assert spice.failures("doAnalyses: TRAN:  Timestep too small\n")
-    assert spice.failures(recovered + "Note: Transient op started\n")
-    assert spice.failures("Error opening osdi lib nokit.osdi\n") == []
+@pytest.mark.parametrize("case", [
+    "figures.log",                  # no message at all
+    "op_recovered.log",             # two points, each recovered by dynamic gmin stepping
+    "op_source_stepping.log",       # both gmin steppings fail, source stepping completes
+    "osdi_vmax.log",                # the resistor model's own warning inside and after a search
+])
+def test_log_failures_let_a_recovered_operating_point_pass(case):
+    assert spice.failures((CASES / case).read_text()) == []
+
+
+@pytest.mark.parametrize("case, line", [
+    # every stepping failed and the point fell back on a transient
+    ("op_transient.log", "Note: Transient op started"),
+    ("op_transient.log", "Warning: singular matrix:  check node x"),
+    ("op_transient_failed.log", "Error: Transient op failed, timestep too small"),
+    ("op_transient_failed.log", "Warning: source stepping failed"),
+    # a singular matrix in the transient, after or before another point's recovery
+    ("tran_singular.log", "Warning: singular matrix:  check node xbst.pub"),
+    ("op_recovered_elsewhere.log", "Warning: singular matrix:  check node xbst.pub"),
+    ("tran_timestep.log", "doAnalyses: TRAN:  Timestep too small; time = 0.00034, "
+                          "timestep = 1.25e-20: cause unrecorded."),
+    # the kit's OSDI libraries not found under a wrong kit name
+    ("osdi_nokit.log", 'Error opening osdi lib "/opt/pdk/nokit/libs.tech/ngspice/osdi/'
+                       'psp103.osdi": No such file or directory!'),
+    ("osdi_nokit.log", "Error: Library /opt/pdk/nokit/libs.tech/ngspice/osdi/psp103.osdi "
+                       "couldn't be loaded!"),
+])
+def test_log_failures_name_the_lines_that_void_a_run(case, line):
+    assert line in [text.strip() for text in spice.failures((CASES / case).read_text())]
+
+
+@pytest.mark.parametrize("log", [
+    "Warning: singular matrix:  check node xbuf.nz\n",
+    "Error: no such vector far\n",
+    "doAnalyses: TRAN:  Timestep too small\n",
+    "OSDI(err) n.xbuf.xmpb1: fatal limit exceeded\n",
+    # a completion inside another message is no completion
+    "Warning: singular matrix:  check node xbuf.nz\nError: Dynamic gmin stepping completed\n",
+    "Warning: singular matrix:  check node xbuf.nz\n"
+    "Note: Dynamic gmin stepping completed twice\n",
+])
+def test_log_failures_refuse_messages_that_are_not_whole_known_lines(log):
+    assert spice.failures(log)
+
+
+def test_runner_log_keeps_each_message_at_its_operating_point(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* no models\n")
+    netlist.write_text("* no cells\n")
+    runner = spice.Runner(tmp_path / "run", header, netlist)
+    body = "I1 0 x 1u\nBX x 0 I = 1m * V(x) * V(x) * V(x)"
+    log = runner.run("cubic", body, "op\necho \"level = $&v(x)\"\nop\n")
+    lines = [line.strip() for line in log.splitlines()]
+    first = lines.index("Warning: singular matrix:  check node x")
+    assert lines[first + 2:first + 4] == ["Note: Starting dynamic gmin stepping",
+                                          "Note: Dynamic gmin stepping completed"]
+    assert lines.index("level = 0.1") > first + 3
+    assert lines.count("Note: Dynamic gmin stepping completed") == 2
