@@ -987,3 +987,54 @@ On every edge the model's peak lies within 3 mV of the transistors' (41.1 and 41
 rise at ff_hot). The settling
 time jumps where a peak meets the band, so its agreement cannot hold 15% there however close the
 waveforms are. The fall and half-rise figures are printed at every corner and carry no row.
+
+19 Time of the sign-off
+=======================
+
+ngspice holds every time step to the print step of a transient unless a maximum step is given, so
+the sequence bench (10 ns over 360 us) took at least 36,000 steps, and most of them fall where the
+channel has long settled. The sequence, hold and wake benches now give a maximum step of 100 ns.
+Their figures are levels and currents at the end of each hold, and the edges still take the short
+steps that the timestep control sets. The following table gives reruns of run decks of the clean-
+clone sign-off of note 16, by hand with ngspice -b and the kit's .spiceinit, on a machine shared
+with other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Maximum step
+     - Time points
+     - Time (s)
+     - Figures
+   * - sequence, tt
+     - 10 ns (print step)
+     - 49,971
+     - 582
+     - missed_steps 0, worst_settle_mv 0.001, worst_level_mv 0.969
+   * - sequence, tt
+     - 100 ns
+     - 18,770
+     - 323
+     - the same
+   * - hold, ff_hot
+     - 10 ns (print step)
+     - 16,674
+     - 101
+     - ratio_low 1.03462, ratio_high 0.965118
+   * - hold, ff_hot
+     - 100 ns
+     - 4,489
+     - 62
+     - the same
+   * - select, ff_hot
+     - 10 ns and 50 ns
+     - 23,097 and 18,256
+     - 188 and 183
+     - wrong_codes 0; kept at the print step
+
+The step and partial benches keep their 5 ns print step as the maximum, because their figures are
+dynamic and backward Euler damps a waveform more the longer its step. The step deck at ff_hot gave
+an overshoot of 22.98, 22.81, 21.97 and 21.10 mV at maximum steps of 2.5, 5, 20 and 50 ns, and
+rise_us of 3.632, 3.630, 3.604 and 3.560 us. The string fault is now caught by select_codes, the
+shortest bench that sees a tap's level, in place of the model bench's error_budget.
