@@ -127,162 +127,150 @@ against the MOS corner.
 =========
 
 The following table gives every row of the specification and of the project at its worst corner,
-with the corner in parentheses. Three runs made the figures:
-
-- Schematic: one ``signoff sim signoff/channel.toml step hold loop idle offset startup select wake
-  sequence --schematic --samples 0`` at all five corners, every block from its schematic and the
-  line latch from its synthesised standard-cell netlist.
-- Extracted: the ``signoff run signoff/channel.toml`` of ``make test``, with the buffer and the
-  boost simulated from their drawn and extracted layouts and the other blocks from their
-  schematics. It also ran the fixed-seed mismatch samples.
-- Model: the model bench (``python3 -m model.bench``) in that same sign-off run, at every corner,
-  on the extracted buffer and boost. At tt and ff_hot it stopped there on a singular first
-  operating point that gmin stepping had recovered, so those two corners come from one ``signoff
-  sim signoff/channel.toml model --corner tt,ff_hot`` after the model's log check was mended.
-
-The quiescent current comes from one ``signoff sim signoff/channel.toml idle --corner tt``, with
-and without ``--schematic``, after the idle bench was given back its 1 kOhm code drives. The
-schematic sequence figure is that of ``make sequence`` at tt.
+with the corner in parentheses. The figures come from the sign-off run of the clean-clone
+``.ci/run`` of commit 5441dde, with the buffer and the boost simulated from their drawn and
+extracted layouts, the other blocks from their schematics with estimated wire loads, and the
+fixed-seed mismatch samples. The model column is the model bench of the same run, at every corner
+on the extracted buffer and boost. The crossing rows are run at ff, -40 C, 3.0 V and at ss, 105 C,
+3.0 V. The schematic figures of the same design are given in the README.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 14 14 12 12
+   :widths: 36 18 16 12 18
 
    * - Row
-     - Schematic
      - Extracted
      - Model
      - Limit
-     - Run note
+     - Note
    * - Rising step 0.2 to 1.6 V within 20 mV, far end
-     - 3.03 us (ff_hot)
-     - 3.81 us (sf_cold)
-     - 3.84 us (sf_cold)
+     - 3.63 us (ff_hot)
+     - 3.66 us (ff_hot)
      - 15 us
      - stretch 8 us met
    * - The same, 10 mismatch samples at sf_cold
-     -
-     - 4.19 us
+     - 3.17 us
      -
      - 15 us
      - stretch 8 us met
    * - Falling step 1.6 to 0.2 V within 20 mV
-     - 7.67 us (sf_cold)
-     - 7.68 us (sf_cold)
+     - 2.40 us (ff_hot)
      -
      - 15 us
+     - target 4 us met
+   * - Rise and fall at ff, -40 C, 3.0 V
+     - 2.53 us, 1.66 us
      -
+     - 15 us
+     - project's rows
+   * - Rise and fall at ss, 105 C, 3.0 V
+     - 3.04 us, 2.18 us
+     -
+     - 15 us
+     - project's rows
    * - Buffer offset sigma, 50 mismatch samples
-     -
-     - 1.49 mV (tt)
-     - 1.63 mV (tt)
+     - 1.55 mV (tt)
+     - 1.62 mV (tt)
      - 4 mV
      - stretch 2.5 mV met
    * - Phase margin in unity gain into the line
-     - 53.9 deg (fs_hot)
-     - 53.3 deg (fs_hot)
+     - 57.8 deg (ff_hot)
      -
      - 50 deg
+     - crossings 61.6 and 64.0 deg
+   * - Phase margin with a detector tripped
+     - 53.9 deg (ff_hot)
      -
+     - 50 deg
+     - project's row
    * - Quiescent current, string excluded
-     - 10.16 uA (tt)
-     - 10.16 uA (tt)
+     - 11.06 uA (tt)
      -
      - 12 uA
-     - idle bench rerun
+     -
    * - Pull-up held at 0.2 V over its idle value
-     - 1.045 (sf_cold)
      - 1.045 (sf_cold)
      -
      - 1.5
      - 20 samples 1.035
    * - Pull-up held at 1.6 V over its idle value
-     - 0.966 (fs_hot)
-     - 0.966 (fs_hot)
+     - 0.953 (sf_cold)
      -
      - 1.5
      - 20 samples 0.966
    * - Systematic error plus three offset sigmas, worst code
      -
-     -
-     - 6.06 mV (sf_cold)
+     - 6.05 mV (ff_hot)
      - 22.6 mV
      -
-   * - Model rise against the extracted step
+   * - Model rise against the transistor step
      -
-     -
-     - 1.4% (ss_cold)
+     - 31.5% (fs_hot)
      - 15%
-     -
+     - unmet, section 11
    * - Missed steps of the code sequence through the latch
-     - 0 (tt)
      - 0 (every corner)
      -
      - 0
      -
    * - Worst span of the channel's nets less the supply
-     - 0.062 V (tt)
      - 0.071 V (ss_cold)
      -
      - 0.1 V
      - project's row
    * - Boost switch openings during the rise
-     - 1
      - 1, also 20 samples
      -
      - exactly 1
      - project's row
+   * - Fall detector trips on the fall and during the rise
+     - 1 and 0
+     -
+     - 1 and 0
+     - project's rows
+   * - Detector trips before the first code edge
+     - 0, also 20 samples
+     -
+     - 0
+     - project's row
    * - Pull-up after the rise over its idle value
-     - 0.91 (sf_cold)
-     - 0.91 (sf_cold)
+     - 0.910 (sf_cold sample 1)
      -
      - 0.8 to 1.25
      - project's row
+   * - Far-end overshoot, full-scale and half-scale rise
+     - 22.8 mV, 41.1 mV (ff_hot)
+     -
+     - 45.2 mV
+     - project's rows
+   * - Switch openings and fall trips on 1-, 2- and 4-LSB steps
+     - 1 at most
+     -
+     - 1 at most
+     - project's rows
    * - Wake with IBIAS after VDD, line at 0 V
-     - 0.11 us (sf_cold)
-     - 0.13 us (sf_cold)
+     - 0.24 us (fs_hot)
      -
      - 15 us
      - project's row
    * - First full-scale rise after that start
-     - 3.04 us (ff_hot)
-     - 3.14 us (ff_hot)
+     - 3.62 us (ff_hot)
      -
      - 15 us
      - project's row
    * - Pull-up after a wake from an open IBIAS pin
-     - 1.00
      - 1.00
      -
      - 0.8 to 1.25
      - project's row
    * - Wrong codes at the tree output, also VDD 3.6 V and VDDL 1.08 V
      - 0
-     - 0
      -
      - 0
      - project's row
-   * - Far-end rising slew, 10 to 90%
-     - 0.83 V/us (sf_cold)
-     - 0.78 V/us (sf_cold)
-     -
-     - none
-     -
-   * - Far-end overshoot of the rise
-     - 57 mV (ff_hot)
-     - 74 mV (ff_hot)
-     -
-     - none
-     -
-   * - Detector trip to switch open
-     - 133 ns (sf_cold)
-     - 201 ns (sf_cold)
-     -
-     - none
-     - target 20 ns
 
 Offset sigma and quiescent current are judged at tt only. The model's offset sigma is
-1.63 mV at tt against 1.49 mV from the 50 fixed-seed mismatch samples of the offset
+1.62 mV at tt against 1.55 mV from the 50 fixed-seed mismatch samples of the offset
 bench. The model counts the kit's threshold and current-factor coefficients of each side of the
 pair and of the degenerated load, and the rppd sheet mismatch of the degeneration, and it leaves
 out the second stage and the mirror's output conductance. The rppd term reads the kit's 1.5% sheet
@@ -589,11 +577,36 @@ supply and an automotive temperature range, as given in the following table.
 11 Unmet and stretch rows
 =========================
 
-No row of the specification or of the project is unmet at any corner, and signoff/pending
-holds no row. Both stretch rows are met: rising settling is 3.81 us at worst on the extracted core
-(4.19 us over the mismatch samples at sf_cold) against 8 us, and offset sigma is 1.49 mV against
-2.5 mV. One design target is missed and gates no row: the detector opens the switch 125 ns after its
-trip at tt and 201 ns at sf_cold, against 20 ns (design notes 2). The pull-up still re-arms at 0.91
-to 0.93 of its idle current at every corner and in every mismatch sample. The lv devices of the line
-latch run at VDDL up to 1.32 V, 10% above their 1.2 V rating, as the corners of the specification
-require.
+Three rows are unmet at one corner each and stand in signoff/pending. Each compares the model's
+settling time with the transistors' at a corner where the far end's overshoot, in both, lies within
+3 mV of the 20 mV settling band, so one settles on its first entry and the other only after the
+overshoot decays. The following table gives them, from the model bench of one ``signoff sim
+signoff/channel.toml model`` at the five corners on the extracted buffer and boost (design notes
+17 and 18).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst (corner)
+     - Other corners
+     - Limit
+   * - Model rise against the transistor step (locked)
+     - 31.5% (fs_hot)
+     - 0.61 to 0.88%
+     - 15%
+   * - Model fall against the transistor fall (project's row)
+     - 26.4% (fs_hot)
+     - 1.5 to 3.8%
+     - 15%
+   * - Model half-scale rise against the transistors (project's row)
+     - 37.8% (sf_cold)
+     - 0.57 to 1.87%
+     - 15%
+
+Both stretch rows are met: rising settling is 3.63 us at worst on the extracted core (3.17 us over
+the mismatch samples at sf_cold) against 8 us, and offset sigma is 1.55 mV against 2.5 mV. The fall
+settles within 2.40 us at every corner, against its 4 us target. One design target is missed and
+gates no row: the detector opens the switch 112 to 134 ns after its trip against 20 ns (design notes
+2). The lv devices of the line latch run at VDDL up to 1.32 V, 10% above their 1.2 V rating, as the
+corners of the specification require.

@@ -44,9 +44,12 @@ crossing rows at ff, -40 C, 3.0 V and ss, 105 C, 3.0 V. The schematic column com
 sim signoff/channel.toml step partial hold loop_tripped idle offset --schematic --samples 0`, and
 `loop` from a second such run. The extracted column comes from `make crossings` (doc/crossings.rst),
 which ran the step, loop and tripped-loop benches on the drawn and extracted buffer and boost at
-nine crossings, ss_cold among them. The rows that this change left alone (offset sigma, error
-budget, model agreement, the sequence through the latch, the latch's bench and flow) are judged by
-the sign-off run of `make test`, and the datasheet gives their figures from the first release.
+nine crossings, ss_cold among them. Every row of the specification and of the project, on the
+drawn and extracted buffer and boost at every corner, is given in the datasheet (section 4) from the
+sign-off run of a clean-clone `.ci/run`. Three rows are unmet at one corner each and are listed in
+signoff/pending: the model's rise, fall and half-scale settling against the transistors' miss 15%
+at fs_hot (31.5% and 26.4%) and sf_cold (37.8%), where the overshoot of both lies within 3 mV of
+the 20 mV settling band (datasheet section 11).
 
 | Row | Schematic | Extracted (crossings) | Limit |
 |---|---|---|---|
