@@ -88,10 +88,17 @@ test: setup codes latch layout unit signoff
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, because the blocks' own benches leave cores idle, and
+# each log is printed whole once all have ended.
 signoff:
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $(SIGNOFF_FLAGS) $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $(SIGNOFF_FLAGS) $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 # each block's shortest bench, the loops and the step at the corner crossings, outside CI
 crossings: setup codes layout
