@@ -1038,3 +1038,10 @@ dynamic and backward Euler damps a waveform more the longer its step. The step d
 an overshoot of 22.98, 22.81, 21.97 and 21.10 mV at maximum steps of 2.5, 5, 20 and 50 ns, and
 rise_us of 3.632, 3.630, 3.604 and 3.560 us. The string fault is now caught by select_codes, the
 shortest bench that sees a tap's level, in place of the model bench's error_budget.
+
+The boost's own bench took 436 and 476 s at ss_cold and sf_cold against 13 to 16 s elsewhere. After
+the rise detector trips, the floor lifts GATE against the 1 MOhm source and the ramp pulls it back,
+so the two take turns at the trip point, with 275,000 to 305,000 time points until the ramp ends at
+250 us. The ramp now ends at 190 us, 170 mV below idle and past the row's bound of 150 mV, so a trip
+beyond the bound still gives no value and fails. The configurations of signoff/ also run side by
+side in `make test`, because the boost's five runs left three cores idle while the channel waited.
