@@ -42,10 +42,7 @@ XDUT  gate pub vbp vbpc vbnc db sw df vdd 0 tachy_boost
 
 .control
 save gate nidle vdd sw df
-
-* The fall runs to 170 mV below idle, past the row's 150 mV. After the trip the floor and the
-* ramp take turns at the trip point at the cold corners, so a longer run costs steps alone.
-tran 20n 190u
+tran 20n 250u
 let switch_gate = v(sw) / v(vdd)
 meas tran open when switch_gate=0.5 rise=1 from=20u
 meas tran level find v(nidle) at=$&open
