@@ -1043,7 +1043,7 @@ The boost's own bench took 436 and 476 s at ss_cold and sf_cold against 13 to 16
 the rise detector trips, the floor lifts GATE against the 1 MOhm source and the ramp pulls it back,
 so the two take turns at the trip point, with 275,000 to 305,000 time points until the ramp ends at
 250 us. The ramp cannot end sooner, because at tt, ff_hot and fs_hot the switch opens only at 219,
-244 and 243 us. GATE falls far more slowly than the source, since the 1 MOhm source works against
-the detector copy and the second stage's gate leakage, and the hot corners trip within 7 us of the
+244 and 243 us. GATE lags its source by over 100 mV there (trip_mv 75.5 mV at tt with the source
+199 mV below idle), for a cause not traced here, and the hot corners trip within 7 us of the
 ramp's end, which leaves the bench itself little margin. The configurations of signoff/ now run side by side in `make test`, because the boost's
 five runs left three cores idle while the channel waited.
