@@ -73,8 +73,7 @@ let tripped_now = fall_gate[1,points-1] lt 0.5
 let tripped_before = fall_gate[0,points-2] lt 0.5
 let in_fall = (time[1,points-1] gt 50u) * (time[1,points-1] lt 94.9u)
 let fall_openings = mean(((tripped_now - tripped_before) gt 0.5) * in_fall) * (points - 1)
-let in_rise_late = (time[1,points-1] gt 5u) * (time[1,points-1] lt 49.9u)
-let fall_openings_rise = mean(((tripped_now - tripped_before) gt 0.5) * in_rise_late) * (points - 1)
+let fall_openings_rise = mean(((tripped_now - tripped_before) gt 0.5) * in_rise) * (points - 1)
 
 * DF idle at the ends of both windows
 meas tran fall_start find fall_gate at=4.9u
