@@ -59,9 +59,10 @@ boost-off: setup codes
 	$(PYTHON) bench/boost_off.py $(CORNERS) build/boost-off/on build/boost-off/off doc/boost.csv
 	$(PYTHON) doc/plot_steps.py $(CORNERS) build/boost-off/on build/boost-off/off doc/step_corners.png
 
-# whole channel through the code sequence at typical, drawn buffer and boost, with its plot
-sequence: setup codes latch layout
-	signoff sim signoff/channel.toml sequence --corner tt
+# whole channel through the code sequence at typical, schematic, with its plot
+# It runs the schematic because CI runs it beside make test, whose layout step rewrites the GDS.
+sequence: setup codes latch
+	signoff sim signoff/channel.toml sequence --corner tt --schematic
 	$(PYTHON) doc/plot_sequence.py build/signoff/channel.sim.sequence doc/sequence_tt.png
 
 # every MOS's worst terminal voltages at the two 3.6 V corners, schematic, into doc/stress.csv

@@ -1047,3 +1047,10 @@ so the two take turns at the trip point, with 275,000 to 305,000 time points unt
 199 mV below idle), for a cause not traced here, and the hot corners trip within 7 us of the
 ramp's end, which leaves the bench itself little margin. The configurations of signoff/ now run side by side in `make test`, because the boost's
 five runs left three cores idle while the channel waited.
+
+The main job was moved onto the drawn buffer and boost, with make layout as its prerequisite. CI
+runs the main job beside make test, and both then ran layout/draw.py at once. The kit's PCell
+library writes and removes one fixed file in /tmp as it loads, so one of the two stopped with
+"No such file or directory: '/tmp/bondpad_code_pre.py'" and CI failed after 94 s (clean clone of
+commit b89dcff). The main job runs the schematic again. Running it on the drawn cells needs a GDS
+that neither job rewrites while the other reads it, which is left open.

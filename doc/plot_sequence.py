@@ -26,7 +26,7 @@ def main(folder, target):
         axis.axvline(30 * line, color="0.85", linewidth=0.6, zorder=0)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
-    axis.set_title("Code sequence through the line latch at tt, drawn buffer and boost (bench sequence)", fontsize=10)
+    axis.set_title("Code sequence through the line latch at tt, schematic (bench sequence)", fontsize=10)
     axis.legend(loc="upper right", fontsize=8)
     figure.tight_layout()
     figure.savefig(target)

@@ -96,8 +96,9 @@ The model's rise beside the extracted transistors' at every corner (bench model)
 
 ![Model against transistors](doc/model_rise.png)
 
-The far end and OUT through the code sequence at tt, driven through the line latch (make sequence,
-drawn and extracted buffer and boost), are shown below.
+The far end and OUT through the code sequence at tt, driven through the line latch, are shown
+below. The plot comes from a run of the sequence on the drawn and extracted buffer and boost (the
+main job of the clean-clone CI of commit 6fa2252); `make sequence` itself now runs the schematic.
 
 ![Code sequence at tt](doc/sequence_tt.png)
 
@@ -107,9 +108,8 @@ The drawn buffer (left) and boost (right), from layout/draw.py, are shown below.
 
 ## 3 Use
 
-The main job draws the buffer and the boost, runs the whole channel, driven through the line latch,
-through the code sequence at typical with the drawn cells extracted and the other blocks from their
-schematics with estimated wire loads, and plots the far end of the line to doc/sequence_tt.png:
+The main job runs the whole channel, driven through the line latch, through the code sequence at
+typical on the schematic and plots the far end of the line to doc/sequence_tt.png:
 
     make sequence
 
