@@ -7,7 +7,7 @@ doc/boost.csv."""
 import sys
 from pathlib import Path
 
-from crossings import number, read_log
+from printed import number, read_log
 
 FIGURES = ["rise_us", "fall_us", "rise_slew", "boost_openings", "overshoot_mv"]
 COMMAND = "make boost-off"

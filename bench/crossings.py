@@ -2,13 +2,13 @@
 # crossings.py  shortest block benches at the corner crossings
 # ==============================================================================
 import argparse
-import math
-import re
 import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from printed import number, read_log
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "bench/crossings.toml"
@@ -51,13 +51,6 @@ CROSSINGS = [
     ("ss_cold_passive_bcs", "ss_cold_passive_bcs", None,  None,  None),
 ]
 
-# simulator errors, the most telling first
-ERRORS = [re.compile(pattern) for pattern in (
-    r"Timestep too small[^\n]*", r"singular matrix[^\n]*", r"Too many iterations[^\n]*",
-    r"simulation\(s\) aborted", r"Error: [^\n]*")]
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S*)\s*$")
-
-
 # ------------------------------------------------------------------------------
 # Configuration
 # ------------------------------------------------------------------------------
@@ -84,32 +77,6 @@ def rows_for(rows, bench):
     return [row for row in rows
             if row["figure"].split(".")[0] == bench
             and "samples" not in row and "at" not in row]
-
-
-# ------------------------------------------------------------------------------
-# Run logs
-# ------------------------------------------------------------------------------
-def read_log(text):
-    """Figures printed as "name = number", and the first simulator error."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures.setdefault(match[1], []).append(match[2])
-    for pattern in ERRORS:
-        error = pattern.search(text)
-        if error:
-            return figures, error[0].strip()
-    return figures, None
-
-
-def number(text):
-    """A printed value as a float, or None when it is empty or garbled."""
-    try:
-        value = float(text)
-    except ValueError:
-        return None
-    return None if math.isnan(value) else value
 
 
 def limit_text(row):

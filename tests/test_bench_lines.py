@@ -12,6 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 import crossings  # noqa: E402
+from printed import number, read_log  # noqa: E402
 
 CASES = Path(__file__).parent / "cases" / "bench_lines"
 ROWS = crossings.load_config("signoff/channel.toml")[1]
@@ -60,14 +61,14 @@ class Run:
     def __init__(self, log, returncode):
         self.log = log
         self.returncode = returncode
-        self.figures, self.error = crossings.read_log(log)
+        self.figures, self.error = read_log(log)
 
     def value(self, name):
         printed = self.figures.get(name, [])
         if not printed:
             return ABSENT
         assert len(printed) == 1, f"{name} printed {len(printed)} times"
-        number = crossings.number(printed[0])
+        number = number(printed[0])
         return NO_VALUE if number is None else number
 
     def errors(self):
@@ -378,6 +379,6 @@ def test_loop_lines_give_the_known_answers_in_their_units(runs, bench, known):
         assert run.value(name) == pytest.approx(value, rel=2e-3), name
 
     # each level's unity-gain frequency, printed by its measure, in Hz
-    frequencies = [crossings.number(text) for text in run.figures.get("ugf_hz", [])]
+    frequencies = [number(text) for text in run.figures.get("ugf_hz", [])]
     assert len(frequencies) == (6 if bench == "loop_tripped" else 3)
     assert frequencies == pytest.approx([0.5e6] * len(frequencies), rel=2e-3)
