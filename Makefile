@@ -10,7 +10,7 @@ CONFIGS       := $(filter-out %.limits.toml,$(CONFIGS))
 
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all setup codes latch sequence layout boost-off stress-table model-figures logic flow test \
+.PHONY: all setup codes latch sequence layout picture boost-off stress-table model-figures logic flow test \
         unit signoff crossings clean
 
 all: codes
@@ -38,10 +38,26 @@ latch: build/latch/tachy_latch.sp
 build/latch/tachy_latch.sp: rtl/tachy_latch.sv netlist/latch_cells.py
 	$(PYTHON) netlist/latch_cells.py $@
 
-# GDS of the drawn buffer and boost, and their picture
+# GDS of the drawn buffer and boost
+# The kit's PCell library writes and removes fixed files in the temporary folder as it loads,
+# so each drawing gets a private one, to avoid two builds at once removing each other's.
+# layout always redraws, as the layout faults need; the GDS files are remade only when the
+# script changes, so the main job and the tests can share them.
+GDS := build/gds/tachy_buffer.gds build/gds/tachy_boost.gds
+
 layout:
-	$(LAYOUT_PYTHON) layout/draw.py build/gds
-	$(LAYOUT_PYTHON) layout/picture.py build/gds doc/layout.png
+	@scratch=$$(mktemp -d) || exit 1; \
+	TMPDIR=$$scratch $(LAYOUT_PYTHON) layout/draw.py build/gds; status=$$?; \
+	rm -rf $$scratch; exit $$status
+
+$(GDS) &: layout/draw.py
+	$(MAKE) layout
+
+# picture of the drawn cells, committed, so never remade in CI
+picture: $(GDS)
+	@scratch=$$(mktemp -d) || exit 1; \
+	TMPDIR=$$scratch $(LAYOUT_PYTHON) layout/picture.py build/gds doc/layout.png; status=$$?; \
+	rm -rf $$scratch; exit $$status
 
 # rise and fall with and without the boost at every corner, schematic, into doc/boost.csv and its plot
 # The copy holds the detector off through bench/boost_off.patch, so its boost rows miss
@@ -59,11 +75,13 @@ boost-off: setup codes
 	$(PYTHON) bench/boost_off.py $(CORNERS) build/boost-off/on build/boost-off/off doc/boost.csv
 	$(PYTHON) doc/plot_steps.py $(CORNERS) build/boost-off/on build/boost-off/off doc/step_corners.png
 
-# whole channel through the code sequence at typical, schematic, with its plot
-# It runs the schematic because CI runs it beside make test, whose layout step rewrites the GDS.
-sequence: setup codes latch
-	signoff sim signoff/channel.toml sequence --corner tt --schematic
-	$(PYTHON) doc/plot_sequence.py build/signoff/channel.sim.sequence doc/sequence_tt.png
+# whole channel through the code sequence at typical, on the drawn buffer and boost, with its plot
+# CI gives SEQUENCE_PLOT a name under build/, so that the committed plot stays as it is.
+SEQUENCE_PLOT ?= doc/sequence_tt.png
+
+sequence: setup codes latch $(GDS)
+	signoff sim signoff/channel.toml sequence --corner tt
+	$(PYTHON) doc/plot_sequence.py build/signoff/channel.sim.sequence $(SEQUENCE_PLOT)
 
 # every MOS's worst terminal voltages at the two 3.6 V corners, schematic, into doc/stress.csv
 stress-table: setup codes latch
@@ -84,21 +102,29 @@ flow:
 	signoff sim signoff/channel.toml flow --corner tt --out build/sim-flow
 
 # every configuration in signoff/, whole, and the tests of the measurement code
-test: setup codes latch layout unit signoff
+test: setup codes latch $(GDS) unit signoff
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, because the blocks' own benches leave cores idle, and
-# each log is printed whole once all have ended.
+# The configurations run side by side, because the blocks' own benches leave cores idle. Each
+# log streams as it runs, each line headed by its configuration, and is kept in build/.
 signoff:
-	@mkdir -p build; status=0; pids=""; \
+	@mkdir -p build; pids=""; \
 	for config in $(CONFIGS); do \
-	  signoff run $(SIGNOFF_FLAGS) $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
+	  name=$$(basename $$config .toml); rm -f build/$$name.signoff.status; \
+	  { signoff run $(SIGNOFF_FLAGS) $$config 2>&1; echo $$? > build/$$name.signoff.status; } \
+	    | tee build/$$name.signoff.log | sed -u "s/^/$$name | /" & \
 	  pids="$$pids $$!"; \
 	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	for pid in $$pids; do wait $$pid; done; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  code=$$(cat build/$$name.signoff.status 2>/dev/null); \
+	  echo "signoff run $$config: exit $${code:-none}"; \
+	  [ "$$code" = 0 ] || status=1; \
+	done; \
 	exit $$status
 
 # each block's shortest bench, the loops and the step at the corner crossings, outside CI

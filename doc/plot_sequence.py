@@ -22,7 +22,7 @@ def main(folder, target):
     figure, axis = plt.subplots(figsize=(8, 3.2), dpi=100)
     axis.plot(time, values[:, names.index("v(far)")], label="far end", linewidth=1.0)
     axis.plot(time, values[:, names.index("v(out)")], label="OUT", linewidth=0.7, alpha=0.7)
-    for line in range(13):
+    for line in range(round(time[-1] / 30) + 1):
         axis.axvline(30 * line, color="0.85", linewidth=0.6, zorder=0)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
