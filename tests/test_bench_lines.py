@@ -68,8 +68,8 @@ class Run:
         if not printed:
             return ABSENT
         assert len(printed) == 1, f"{name} printed {len(printed)} times"
-        number = number(printed[0])
-        return NO_VALUE if number is None else number
+        value = number(printed[0])
+        return NO_VALUE if value is None else value
 
     def errors(self):
         return ERRORS if self.error or self.returncode else CLEAN
