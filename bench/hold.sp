@@ -15,8 +15,8 @@ IREF  ib    0     1u
 .control
 save far vddo#branch
 * ngspice caps the step at the print step unless a maximum is given. The figures are
-* levels and currents at the end of each hold, which a 100 ns step leaves unchanged.
-tran 10n 140u 0 100n
+* currents at the end of each hold, which a 250 ns step leaves unchanged to the printed digit.
+tran 10n 140u 0 250n
 let pullup = -i(vddo)
 meas tran held_high find pullup at=49.9u
 meas tran held_low  find pullup at=94.9u
