@@ -40,24 +40,45 @@ XLBB  0     sw    0     0    sg13_hv_nmos w=2u l=0.45u ng=1
 
 XDUT  gate pub vbp vbpc vbnc db sw df vdd 0 tachy_boost
 
+* detector outputs held at their idle levels for the operating point only
+* DB, SW and DF each close a loop through GATE and PUB, in which the operating point search
+* can stop in a tripped state, and the inner nodes of the bleed stack have no DC path while
+* its bottom switch is off. ngspice releases an initial condition at the first time step.
+.ic v(db)={vdd} v(sw)=0 v(df)={vdd}
+
 .control
 save gate nidle vdd sw df
+let half_supply = @vdd[dc] / 2
+
+* GATE falling, ended where the switch gate passes mid-supply
+* A trip that never comes runs the transient to its end and leaves the clearing value, so
+* no figure is printed.
+stop when v(sw) > $&half_supply
 tran 20n 250u
 let switch_gate = v(sw) / v(vdd)
+let open = -1
 meas tran open when switch_gate=0.5 rise=1 from=20u
-meas tran level find v(nidle) at=$&open
-meas tran drop find v(gate) at=$&open
-let trip_mv = (level - drop) * 1000
-echo "trip_mv = $&trip_mv"
+if open > 0
+  meas tran level find v(nidle) at=$&open
+  meas tran drop find v(gate) at=$&open
+  let trip_mv = (level - drop) * 1000
+  echo "trip_mv = $&trip_mv"
+end
 
+* GATE rising, ended where DF passes mid-supply
+delete all
 alterparam direction=1
 reset
+stop when v(df) < $&half_supply
 tran 20n 150u
 let fall_gate = v(df) / v(vdd)
+let enable = -1
 meas tran enable when fall_gate=0.5 fall=1 from=20u
-meas tran fall_level find v(nidle) at=$&enable
-meas tran lift find v(gate) at=$&enable
-let fall_trip_mv = (lift - fall_level) * 1000
-echo "fall_trip_mv = $&fall_trip_mv"
+if enable > 0
+  meas tran fall_level find v(nidle) at=$&enable
+  meas tran lift find v(gate) at=$&enable
+  let fall_trip_mv = (lift - fall_level) * 1000
+  echo "fall_trip_mv = $&fall_trip_mv"
+end
 .endc
 .end
