@@ -30,20 +30,32 @@ CBRK  inn   src   1
 VAC   src   0     dc 0 ac 1
 
 .control
+
+* A failed measure keeps the previous level's value, so each one is cleared first. A level
+* without values, or with a margin outside +-180 degrees as a loop of the wrong sign gives,
+* withholds the worst of all three.
 let worst = 360
+let measured = 1
 foreach level 0.2 0.9 1.6
   alterparam vin=$level
   reset
   ac dec 40 100 100meg
   let gain = -v(out)/v(inn)
   let phase = 180 + 180/pi*cph(gain)
+  let ugf_hz = -1
+  let pm = -1000
   meas ac ugf_hz when vdb(out)=0
   meas ac pm find phase when vdb(out)=0
+  if (ugf_hz < 0) or (pm < -180) or (pm > 180)
+    let measured = 0
+  end
   if pm < worst
     let worst = pm
   end
   echo "pm_at_$level = $&pm"
 end
-echo "pm_deg = $&worst"
+if measured > 0.5
+  echo "pm_deg = $&worst"
+end
 .endc
 .end
