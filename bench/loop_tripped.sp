@@ -39,8 +39,14 @@ VAC   src   0     dc 0 ac 1
 
 .control
 set wr_singlescale
+
+* A failed measure keeps the previous level's value, so each one is cleared first. A level
+* without values, or with a margin outside +-180 degrees as a loop of the wrong sign gives,
+* withholds the worst of its state and of both.
 let pm_rise_tripped = 360
 let pm_tail_on = 360
+let measured_rise_tripped = 1
+let measured_tail_on = 1
 foreach state 1 0
   alterparam sw_high=$state
   foreach level 0.2 0.9 1.6
@@ -49,16 +55,28 @@ foreach state 1 0
     ac dec 40 100 100meg
     let gain = -v(out)/v(inn)
     let phase = 180 + 180/pi*cph(gain)
+    let ugf_hz = -1
+    let pm = -1000
     meas ac ugf_hz when vdb(out)=0
     meas ac pm find phase when vdb(out)=0
+    let missed = 0
+    if (ugf_hz < 0) or (pm < -180) or (pm > 180)
+      let missed = 1
+    end
     let ugf_mhz = ugf_hz / 1e6
     if $state = 1
+      if missed > 0.5
+        let measured_rise_tripped = 0
+      end
       if pm < pm_rise_tripped
         let pm_rise_tripped = pm
       end
       echo "pm_rise_tripped_at_$level = $&pm"
       echo "ugf_mhz_rise_tripped_at_$level = $&ugf_mhz"
     else
+      if missed > 0.5
+        let measured_tail_on = 0
+      end
       if pm < pm_tail_on
         let pm_tail_on = pm
       end
@@ -73,8 +91,14 @@ let worst = pm_rise_tripped
 if pm_tail_on < worst
   let worst = pm_tail_on
 end
-echo "pm_rise_tripped = $&pm_rise_tripped"
-echo "pm_tail_on = $&pm_tail_on"
-echo "pm_deg = $&worst"
+if measured_rise_tripped > 0.5
+  echo "pm_rise_tripped = $&pm_rise_tripped"
+end
+if measured_tail_on > 0.5
+  echo "pm_tail_on = $&pm_tail_on"
+end
+if measured_rise_tripped * measured_tail_on > 0.5
+  echo "pm_deg = $&worst"
+end
 .endc
 .end

@@ -5,7 +5,7 @@
 
 VDD   vdd   0     {vdd}
 
-* tree output, one step a code, taps 9 and 10 swapped
+* tree output, one step a code, code 9 one LSB high and code 10 30 mV low
 XDUT  vdd   stand_in_channel
 
 .subckt stand_in_channel vdd
@@ -19,8 +19,8 @@ VE6   tap6  tap5  pwl(0 0 12u 0 12.0005u 0.0452)
 VE7   tap7  tap6  pwl(0 0 14u 0 14.0005u 0.0452)
 VE8   tap8  tap7  pwl(0 0 16u 0 16.0005u 0.0452)
 VE9   tap9  tap8  pwl(0 0 18u 0 18.0005u 0.0904)
-VE10  tap10 tap9  pwl(0 0 20u 0 20.0005u -0.0452)
-VE11  tap11 tap10 pwl(0 0 22u 0 22.0005u 0.0904)
+VE10  tap10 tap9  pwl(0 0 20u 0 20.0005u -0.030)
+VE11  tap11 tap10 pwl(0 0 22u 0 22.0005u 0.0752)
 VE12  tap12 tap11 pwl(0 0 24u 0 24.0005u 0.0452)
 VE13  tap13 tap12 pwl(0 0 26u 0 26.0005u 0.0452)
 VE14  tap14 tap13 pwl(0 0 28u 0 28.0005u 0.0452)
