@@ -52,15 +52,16 @@ let half_supply = @vdd[dc] / 2
 
 * GATE falling, ended where the switch gate passes mid-supply
 * A trip that never comes runs the transient to its end and leaves the clearing value, so
-* no figure is printed.
+* no figure is printed. The levels are found at the crossing itself, because its time as
+* printed text can round past the last point simulated.
 stop when v(sw) > $&half_supply
 tran 20n 250u
 let switch_gate = v(sw) / v(vdd)
 let open = -1
 meas tran open when switch_gate=0.5 rise=1 from=20u
 if open > 0
-  meas tran level find v(nidle) at=$&open
-  meas tran drop find v(gate) at=$&open
+  meas tran level find v(nidle) when switch_gate=0.5 rise=1 from=20u
+  meas tran drop find v(gate) when switch_gate=0.5 rise=1 from=20u
   let trip_mv = (level - drop) * 1000
   echo "trip_mv = $&trip_mv"
 end
@@ -75,8 +76,8 @@ let fall_gate = v(df) / v(vdd)
 let enable = -1
 meas tran enable when fall_gate=0.5 fall=1 from=20u
 if enable > 0
-  meas tran fall_level find v(nidle) at=$&enable
-  meas tran lift find v(gate) at=$&enable
+  meas tran fall_level find v(nidle) when fall_gate=0.5 fall=1 from=20u
+  meas tran lift find v(gate) when fall_gate=0.5 fall=1 from=20u
   let fall_trip_mv = (lift - fall_level) * 1000
   echo "fall_trip_mv = $&fall_trip_mv"
 end
