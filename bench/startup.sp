@@ -28,6 +28,11 @@ let level_high = 0.2 + 31 * 0.0452
 * last exit from the 20 mV band around each level
 let wake_err = abs(v(far) - level_low) - 0.02
 let rise_err = abs(v(far) - level_high) - 0.02
+* A failed measure keeps the value set before it, which no figure stands on.
+let wake_end = 0
+let rise_end = 0
+let wake_held = 1
+let rise_held = 1
 meas tran wake_end when wake_err=0 cross=last from=0 to=59.9u
 meas tran rise_end when rise_err=0 cross=last from=60u to=104.9u
 let wake_us = (wake_end - 25u) * 1e6
@@ -38,10 +43,10 @@ let rise_us = (rise_end - 60u) * 1e6
 * settle on leakage before IBIAS is complete, which prints as a negative wake time.
 meas tran wake_held find wake_err at=59.9u
 meas tran rise_held find rise_err at=104.9u
-if wake_held < 0
+if wake_held < 0 and wake_end > 0
   echo "wake_us = $&wake_us"
 end
-if rise_held < 0
+if rise_held < 0 and rise_end > 60u
   echo "rise_us = $&rise_us"
 end
 .endc

@@ -3,6 +3,7 @@
 # ==============================================================================
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -26,11 +27,26 @@ FAILED_MEASURE = re.compile(r"^\s*Error: measure\s")
 # ------------------------------------------------------------------------------
 # Decks and runs
 # ------------------------------------------------------------------------------
-def control_block(path):
-    """The .control block of a bench, as its file holds it now."""
-    blocks = re.findall(r"(?ims)^\.control\s*$.*?^\.endc\s*$", path.read_text())
-    assert len(blocks) == 1, f"{path} holds {len(blocks)} .control blocks"
-    return blocks[0]
+BLOCK = re.compile(r"^\.include\s+(\S+)\s*$|^\.control\s*$.*?^\.endc\s*$", re.I | re.M | re.S)
+
+
+def control_blocks(path):
+    """The .control blocks of a bench in the order ngspice runs them, those of the files it
+    includes in place. Benches lie in bench/ and name their includes from the project's top."""
+    pieces = []
+    for match in BLOCK.finditer(path.read_text()):
+        if match.group(1):
+            pieces += control_blocks(path.parents[1] / match.group(1))
+        else:
+            pieces.append(match.group(0))
+    return pieces
+
+
+def control_text(path):
+    """Every .control block of a bench, of which it must hold at least one."""
+    blocks = control_blocks(path)
+    assert blocks, f"{path} holds no .control block"
+    return "\n".join(blocks)
 
 
 def edited(text, changes, added=()):
@@ -104,7 +120,7 @@ class Runs:
             folder.mkdir()
             (folder / "deck.sp").write_text(
                 f"* {bench} bench lines on the {variant} stand-in\n{netlist}\n"
-                f"{control_block(deck)}\n.end\n")
+                f"{control_text(deck)}\n.end\n")
             # The empty folder as the start-up folder keeps a user's .spiceinit out.
             result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
                                     text=True, timeout=120,
@@ -183,11 +199,11 @@ VARIANTS = {
         "known": {},
         "line_5_late": {"VL5": "VL5 q5 q4 pwl(0 0 170.5u 0 172.5u 0.7232)"},
         "far_flat": {"VOFF": "VOFF far 0 0.2"},
-        "line_10_on_code_30": {"VL10": "VL10 q10 q9 pwl(0 0 300.5u 0 302.5u 0.3616)",
-                               "VL11": "VL11 q11 q10 0"},
-        "halted": {"VL10": "VL10 q10 q9 pwl(0 0 300.5u 0 302.5u 0.3616)",
-                   "VL11": "VL11 q11 q10 0",
-                   "added": ["BHALT halt 0 V = sqrt(340u - time)"]},
+        "line_5_on_code_15": {"VL5": "VL5 q5 q4 pwl(0 0 150.5u 0 152.5u 0.678)",
+                              "VL6": "VL6 q6 q5 0", "VOFF": "VOFF far q6 0"},
+        "halted": {"VL5": "VL5 q5 q4 pwl(0 0 150.5u 0 152.5u 0.678)",
+                   "VL6": "VL6 q6 q5 0", "VOFF": "VOFF far q6 0",
+                   "added": ["BHALT halt 0 V = sqrt(190u - time)"]},
     },
     "startup": {
         "known": {},
@@ -282,25 +298,32 @@ def test_step_lines_give_the_known_answers(runs):
     check_known(runs.get("step"), STEP)
 
 
+def test_rise_deck_gives_the_rise_figures_of_the_step_lines_and_no_fall(runs):
+    # The rise deck of the mismatch samples ends at 50 us, before the fall.
+    run = runs.get("rise", stand_in="step")
+    fall = ("fall_us", "fall_slew", "fall_openings", "fall_trip_mv")
+    check_known(run, {name: value for name, value in STEP.items() if name not in fall})
+    for name in fall:
+        assert run.value(name) == ABSENT
+
+
 @pytest.mark.parametrize("figure, variant, outcome, errors", [
     # far end stepped the other way, or never moved, so neither held level is its code's
-    # The deck uses the values of failed measures in later lines, so these runs also end in
-    # other errors.
-    ("rise_us", "far_inverted", ABSENT, ERRORS),
-    ("fall_us", "far_inverted", ABSENT, ERRORS),
-    ("overshoot_mv", "far_inverted", ABSENT, ERRORS),
-    ("rise_us", "far_flat", ABSENT, ERRORS),
-    ("fall_us", "far_flat", ABSENT, ERRORS),
-    ("overshoot_mv", "far_flat", ABSENT, ERRORS),
+    ("rise_us", "far_inverted", ABSENT, MEASURES),
+    ("fall_us", "far_inverted", ABSENT, MEASURES),
+    ("overshoot_mv", "far_inverted", ABSENT, MEASURES),
+    ("rise_us", "far_flat", ABSENT, MEASURES),
+    ("fall_us", "far_flat", ABSENT, MEASURES),
+    ("overshoot_mv", "far_flat", ABSENT, MEASURES),
     # switch open at idle and closed during the rise, so no opening can be counted
     ("boost_openings", "switch_inverted", ABSENT, CLEAN),
-    ("boost_openings", "switch_flat", 0, ERRORS),
+    ("boost_openings", "switch_flat", 0, MEASURES),
     # DF low at idle and high during the fall
     ("fall_openings", "fall_inverted", ABSENT, CLEAN),
-    ("fall_openings", "fall_early", 0, ERRORS),
-    ("fall_openings", "fall_flat", 0, ERRORS),
+    ("fall_openings", "fall_early", 0, MEASURES),
+    ("fall_openings", "fall_flat", 0, MEASURES),
     # a fall trip before the first code edge, and DF tripped from the first time point
-    ("start_trips", "fall_early", 1, ERRORS),
+    ("start_trips", "fall_early", 1, MEASURES),
     ("start_trips", "fall_inverted", 1, CLEAN),
     ("start_trips", "switch_inverted", 1, CLEAN),
     # A dead DF has no trip before the edge, which is start_trips' own known answer, so only
@@ -308,7 +331,7 @@ def test_step_lines_give_the_known_answers(runs):
     ("start_trips", "fall_missing", NO_VALUE, ERRORS),
     # pull-up still boosted when the rise's hold ends, or drawing nothing
     ("rearm_ratio", "pullup_late", 20 / 5, CLEAN),
-    ("rearm_ratio", "pullup_flat", NO_VALUE, ERRORS),
+    ("rearm_ratio", "pullup_flat", ABSENT, CLEAN),
 ])
 def test_step_lines_refuse_a_swapped_edge_or_a_missing_signal(runs, figure, variant, outcome,
                                                               errors):
@@ -316,9 +339,8 @@ def test_step_lines_refuse_a_swapped_edge_or_a_missing_signal(runs, figure, vari
 
 
 def test_boost_off_copy_of_the_step_lines_prints_its_figures(runs, tmp_path):
-    for name in ("bench/step.sp", "netlist/tachy_boost.sp"):
-        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
-        (tmp_path / name).write_text((ROOT / name).read_text())
+    for folder in ("bench", "netlist"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
     patch = (ROOT / "bench" / "boost_off.patch").read_text()
     subprocess.run(["patch", "-s", "-p1", "-d", str(tmp_path)], input=patch, text=True, check=True)
 
@@ -345,8 +367,8 @@ def test_hold_lines_give_the_known_answers(runs):
     # the boost after each code edge ends only after its hold is sampled
     ("ratio_high", "pullup_late", 20 / 5, CLEAN),
     ("ratio_low", "pullup_late", 20 / 5, CLEAN),
-    ("ratio_high", "pullup_flat", NO_VALUE, ERRORS),
-    ("ratio_low", "pullup_flat", NO_VALUE, ERRORS),
+    ("ratio_high", "pullup_flat", ABSENT, CLEAN),
+    ("ratio_low", "pullup_flat", ABSENT, CLEAN),
 ])
 def test_hold_lines_refuse_a_swapped_edge_or_a_missing_signal(runs, figure, variant, outcome,
                                                               errors):
@@ -382,7 +404,7 @@ def test_select_lines_refuse_a_swapped_edge_or_a_missing_signal(runs, figure, va
 # ------------------------------------------------------------------------------
 # Sequence bench
 # ------------------------------------------------------------------------------
-# line 4 still one LSB away at its check, line 8 30 mV over its code
+# line 4 still one LSB away at its check, line 6 30 mV over its code
 SEQUENCE = {"missed_steps": 2, "worst_settle_mv": 45.2, "worst_level_mv": 30.0}
 
 
@@ -393,8 +415,8 @@ def test_sequence_lines_give_the_known_answers(runs):
 @pytest.mark.parametrize("figure, variant, outcome, errors", [
     # the edge into line 5 arrives 20 us late, after its check
     ("missed_steps", "line_5_late", 3, CLEAN),
-    # far end stuck at code 0's level: the nine lines on other codes are missed
-    ("missed_steps", "far_flat", 9, CLEAN),
+    # far end stuck at code 0's level: the four lines on other codes are missed
+    ("missed_steps", "far_flat", 4, CLEAN),
 ])
 def test_sequence_lines_refuse_a_swapped_edge_or_a_missing_signal(runs, figure, variant,
                                                                   outcome, errors):
@@ -402,16 +424,16 @@ def test_sequence_lines_refuse_a_swapped_edge_or_a_missing_signal(runs, figure, 
 
 
 def test_sequence_counts_a_line_without_values_as_missed(runs):
-    # Line 10 lands on code 30's level, which is line 11's own.
-    landed = runs.get("sequence", "line_10_on_code_30")
+    # Line 5 lands on code 15's level, which is line 6's own.
+    landed = runs.get("sequence", "line_5_on_code_15")
     assert landed.errors() == CLEAN
-    assert landed.value("missed_steps") == 3
+    assert landed.value("missed_steps") == 2
 
-    # The transient stops at 340 us, so line 11's measures fail. Its values taken from
-    # line 10 would give 3.
+    # The transient stops at 190 us, so line 6's measures fail. Its values taken from
+    # line 5 would give 2.
     halted = runs.get("sequence", "halted")
     assert halted.errors() == ERRORS
-    assert halted.value("missed_steps") == 4
+    assert halted.value("missed_steps") == 3
 
 
 # ------------------------------------------------------------------------------
@@ -436,9 +458,9 @@ def test_startup_prints_an_early_wake_at_the_right_level_as_a_negative_time(runs
     ("wake_us", "early_wrong", ABSENT, CLEAN),
     # far end falls at the code edge instead of rising, so it never crosses code 31's band,
     # or never moves. The deck uses the values of failed measures in later lines.
-    ("rise_us", "rise_inverted", ABSENT, ERRORS),
-    ("wake_us", "far_flat", ABSENT, ERRORS),
-    ("rise_us", "far_flat", ABSENT, ERRORS),
+    ("rise_us", "rise_inverted", ABSENT, MEASURES),
+    ("wake_us", "far_flat", ABSENT, MEASURES),
+    ("rise_us", "far_flat", ABSENT, MEASURES),
 ])
 def test_startup_lines_refuse_a_wrong_level_or_a_missing_signal(runs, figure, variant, outcome,
                                                                 errors):

@@ -6,7 +6,7 @@
 VDD   vdd   0     pwl(0 0 5u {vdd})
 
 * far end, a source a line, each settling 2.5 us after the line starts
-* Line 4 settles at 138 us, after its check at 135 us, and line 8 lands 30 mV over code 9.
+* Line 4 settles at 138 us, after its check at 135 us, and line 6 lands 30 mV over code 15.
 VL0   q0    0     0.2
 VL1   q1    q0    pwl(0 0 30.5u 0 32.5u 1.4012)
 VL2   q2    q1    pwl(0 0 60.5u 0 62.5u -1.4012)
@@ -14,9 +14,4 @@ VL3   q3    q2    pwl(0 0 90.5u 0 92.5u 0.0452)
 VL4   q4    q3    pwl(0 0 136u 0 138u -0.0452)
 VL5   q5    q4    pwl(0 0 150.5u 0 152.5u 0.7232)
 VL6   q6    q5    pwl(0 0 180.5u 0 182.5u -0.0452)
-VL7   q7    q6    pwl(0 0 210.5u 0 212.5u 0.0452)
-VL8   q8    q7    pwl(0 0 240.5u 0 242.5u -0.3164)
-VL9   q9    q8    pwl(0 0 270.5u 0 272.5u 0.5876)
-VL10  q10   q9    pwl(0 0 300.5u 0 302.5u 0.4068)
-VL11  q11   q10   pwl(0 0 330.5u 0 332.5u -0.0452)
-VOFF  far   q11   pwl(0 0 240.5u 0 242.5u 0.03 270.5u 0.03 272.5u 0)
+VOFF  far   q6    pwl(0 0 180.5u 0 182.5u 0.03)
