@@ -270,6 +270,7 @@ def document(report, config, records, commit, changed, date, command, paths):
             ["Report written", date],
             ["Command", command],
             ["signoff", version],
+            ["Time of the spec check", f"{section(report, 'checks', 'spec', 'seconds'):.0f} s"],
             ["Verdict", verdict],
         ]),
         "",

@@ -76,9 +76,10 @@ def test_document_tables():
     assert line(text, "settle_rise_stretch", "ss_cold_3v6") == [
         "settle_rise_stretch", "ss_cold_3v6", "2.9701 us", "at most 8 us", "met (stretch)"]
 
-    assert "| Commit         | abc1234 (clean tree)" in text
-    assert "| Verdict        | FAIL" in text
-    assert "| Command        | " + COMMAND in text
+    assert "| Commit                 | abc1234 (clean tree)" in text
+    assert "| Verdict                | FAIL" in text
+    assert "| Command                | " + COMMAND in text
+    assert "| Time of the spec check | 812 s" in text
     assert text.index("3.1 loop") < text.index("3.2 step")
     assert "- phase_margin at ff_cold_3v0, fail: 48.2503 deg (at least 50) at ff_hot temp=-40 vdd=3.0" in text
     assert "- settle_rise_stretch at ff_cold_3v0, not measured (stretch): 1 of 1 runs" in text
@@ -108,7 +109,7 @@ def test_main_writes_the_record(tmp_path, monkeypatch):
     status = record.main(["--command", COMMAND, "--config", str(CONFIG),
                           "--report", str(CASES / "report.json"), "--doc", str(doc)])
     assert status == 0
-    assert "| Verdict        | FAIL" in doc.read_text()
+    assert "| Verdict                | FAIL" in doc.read_text()
 
 
 # ------------------------------------------------------------------------------
