@@ -57,7 +57,7 @@ def test_figures_and_statuses_are_signoffs():
 
     stretch_high = found(records, "settle_rise_stretch", "ss_cold_3v6")
     stretch_cold = found(records, "settle_rise_stretch", "ff_cold_3v0")
-    assert (stretch_high["value"], stretch_high["status"]) == (2.9701, "met")
+    assert (stretch_high["value"], stretch_high["status"]) == (2.9701, "met on the schematic")
     assert (stretch_cold["value"], stretch_cold["status"]) == (None, "not measured")
 
 
@@ -74,7 +74,7 @@ def test_document_tables():
     assert line(text, "settle_rise", "ff_cold_3v0") == [
         "settle_rise", "ff_cold_3v0", "none", "at most 15 us", "fail"]
     assert line(text, "settle_rise_stretch", "ss_cold_3v6") == [
-        "settle_rise_stretch", "ss_cold_3v6", "2.9701 us", "at most 8 us", "met (stretch)"]
+        "settle_rise_stretch", "ss_cold_3v6", "2.9701 us", "at most 8 us", "met on the schematic (stretch)"]
 
     assert "| Commit                 | abc1234 (clean tree)" in text
     assert "| Verdict                | FAIL" in text
@@ -84,6 +84,7 @@ def test_document_tables():
     assert "- phase_margin at ff_cold_3v0, fail: 48.2503 deg (at least 50) at ff_hot temp=-40 vdd=3.0" in text
     assert "- settle_rise_stretch at ff_cold_3v0, not measured (stretch): 1 of 1 runs" in text
     assert "phase_margin at ss_cold_3v6" not in text
+    assert "settle_rise_stretch at ss_cold_3v6" not in text
 
 
 def test_crossings_keep_the_moves_of_each_bench():
