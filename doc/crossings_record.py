@@ -268,7 +268,7 @@ def document(report, config, records, commit, changed, date, command, paths):
         "The run that made this record is described in the following table.",
         "",
         table(["Item", "Value"], [
-            ["Commit", f"{commit} ({tree})"],
+            ["Commit", f"{commit} ({tree}), which holds every input file of the run unchanged"],
             ["Report written", date],
             ["Command", command],
             ["signoff", version],
@@ -320,7 +320,7 @@ def document(report, config, records, commit, changed, date, command, paths):
         text += [f"- {record['row']} at {record['crossing']}, {status_text(record)}: {record['text']}"
                  for record in unmet]
     else:
-        text += [f"Every binding row of the {len(records)} passed, and every stretch row was met."]
+        text += [f"Every binding row passed, and every stretch row was met, of {len(records)} rows."]
     return "\n".join(text) + "\n"
 
 

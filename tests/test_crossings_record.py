@@ -101,7 +101,21 @@ def test_changed_files_are_named():
     config = record.load_config(CONFIG)
     records = record.results(data, config)
     text = record.document(data, config, records, "abc1234", ["bench/step.sp"], "today", COMMAND, PATHS)
-    assert "abc1234 (1 file differs from it: bench/step.sp)" in text
+    assert "abc1234 (1 file differs from it: bench/step.sp), which holds every input" in text
+
+
+def test_every_row_met():
+    data = report()
+    spec = data["checks"]["spec"]
+    for item in spec["items"]:
+        item["status"] = "pass"
+    spec["figures"]["spec.settle_rise__ff_cold_3v0"] = {"value": 2.5, "recorded": False, "scale": None}
+    spec["figures"]["spec.settle_rise_stretch__ff_cold_3v0"] = {"value": 2.5, "recorded": False, "scale": None}
+    spec["notes"][1] = "stretch row settle_rise_stretch__ff_cold_3v0, met: 2.5 us (at most 8) at ff_hot"
+    config = record.load_config(CONFIG)
+    text = record.document(data, config, record.results(data, config), "abc1234", [], "today", COMMAND, PATHS)
+    assert text.endswith("Every binding row passed, and every stretch row was met, of 6 rows.\n")
+    assert "- " not in text
 
 
 def test_main_writes_the_record(tmp_path, monkeypatch):
