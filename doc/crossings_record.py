@@ -57,7 +57,10 @@ def load_config(path):
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"no configuration {path}")
-    config = tomllib.loads(path.read_text())
+    try:
+        config = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise RecordError(f"{path} is not TOML: {error}")
     if "include" in config:
         raise RecordError(f"{path} includes another file, whose rows this record would not see")
     if not config.get("spec"):

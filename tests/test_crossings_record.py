@@ -168,6 +168,13 @@ def test_missing_or_garbled_report_parts_fail(change, reason):
         record.results(broken(change), record.load_config(CONFIG))
 
 
+def test_garbled_configuration_fails(tmp_path):
+    config = tmp_path / "crossings.toml"
+    config.write_text("spec = [\n")
+    with pytest.raises(record.RecordError, match="is not TOML"):
+        record.load_config(config)
+
+
 def test_row_not_named_by_its_crossing_fails():
     config = record.load_config(CONFIG)
     config["spec"][0]["name"] = "phase_margin"
