@@ -3,7 +3,6 @@
 # ==============================================================================
 PYTHON        ?= python3
 CORES         ?= 2
-RUNS          ?= build/crossings
 SIGNOFF_FLAGS ?=
 CONFIGS       := $(wildcard signoff/*.toml)
 CONFIGS       := $(filter-out %.limits.toml,$(CONFIGS))
@@ -11,7 +10,7 @@ CONFIGS       := $(filter-out %.limits.toml,$(CONFIGS))
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 .PHONY: all setup codes latch sequence layout picture boost-off stress-table model-figures logic flow test \
-        unit signoff crossings clean
+        unit signoff crossings half-fall clean
 
 all: codes
 
@@ -127,9 +126,19 @@ signoff:
 	done; \
 	exit $$status
 
-# each block's shortest bench, the loops and the step at the corner crossings, outside CI
-crossings: setup codes layout
-	$(PYTHON) bench/crossings.py --runs $(RUNS) -j $(CORES)
+# each block's shortest bench, the loops and the step at the corner crossings, outside CI, into
+# doc/crossings.rst
+# signoff exits 1 when a row misses at a crossing and still writes its report, so only a higher
+# status stops here; the record's own failure fails the target.
+crossings: setup codes latch $(GDS)
+	rm -rf build/signoff/crossings
+	signoff run -j $(CORES) bench/crossings.toml; status=$$?; [ $$status -le 1 ] || exit $$status
+	$(PYTHON) doc/crossings_record.py --command "signoff run -j $(CORES) bench/crossings.toml"
+
+# half-scale fall, code 0 to 16 and back to 0, at every corner, a record that no row reads
+half-fall: setup codes $(GDS)
+	signoff sim bench/records.toml half_fall --samples 0 --corner $(CORNERS) -j $(CORES) \
+	  --out build/half-fall
 
 clean:
 	rm -rf build spec
