@@ -23,8 +23,8 @@ CT31  t31   0     34p
 .control
 save far vdd vddo#branch v(xdut.sw)
 * ngspice caps the step at the print step unless a maximum is given. The figures are
-* levels and currents at the end of each hold, which a 100 ns step leaves unchanged.
-tran 10n 190u 0 100n
+* currents at the end of each hold, which a 250 ns step leaves unchanged to the printed digit.
+tran 10n 190u 0 250n
 let pullup = -i(vddo)
 
 * A failed measure keeps an earlier value, so each one is cleared first to a value that

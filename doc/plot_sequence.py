@@ -1,6 +1,7 @@
 # ==============================================================================
 # plot_sequence.py  far-end waveform of the code sequence
 # ==============================================================================
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +11,18 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 import stress  # noqa: E402
+
+
+def commit():
+    """Short commit of the project, marked where the tree differs from it."""
+    root = Path(__file__).resolve().parents[1]
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                          text=True)
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                            capture_output=True, text=True)
+    if head.returncode or status.returncode:
+        raise RuntimeError(f"git failed: {(head.stderr + status.stderr).strip()}")
+    return head.stdout.strip() + (" with changes" if status.stdout.strip() else "")
 
 
 def main(folder, target):
@@ -26,7 +39,13 @@ def main(folder, target):
         axis.axvline(30 * line, color="0.85", linewidth=0.6, zorder=0)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
-    axis.set_title("Code sequence through the line latch at tt, schematic (bench sequence)", fontsize=10)
+    try:
+        made_at = commit()
+    except (OSError, RuntimeError) as error:
+        print(f"plot_sequence.py: {error}", file=sys.stderr)
+        return 1
+    axis.set_title("Code sequence through the line latch at tt, drawn and extracted buffer and "
+                   f"boost (bench sequence, commit {made_at})", fontsize=9)
     axis.legend(loc="upper right", fontsize=8)
     figure.tight_layout()
     figure.savefig(target)
