@@ -22,7 +22,7 @@ SCHEDULES = {
     "partial":  [(0, 0), (5, 16), (35, 17), (50, 19), (65, 23), (80, 19), (95, 17), (110, 16)],
     "half_fall": [(0, 0), (5, 16), (35, 0)],
     "sequence": [(30 * line, code) for line, code in
-                 enumerate([0, 31, 0, 1, 0, 16, 15])],
+                 enumerate([0, 31, 0, 16, 15])],
 }
 
 # schedules that reach the channel through the line latch

@@ -1,6 +1,6 @@
 * code sequence through the whole channel from power-up
 * ==============================================================================
-* sequence.sp  seven line times through the latch after a supply ramp
+* sequence.sp  five line times through the latch after a supply ramp
 * ==============================================================================
 .include bench/rig.sp
 
@@ -25,11 +25,11 @@ CT31  t31   0     34p
 set filetype=binary
 * ngspice caps the step at the print step unless a maximum is given. The figures are
 * levels and currents at the end of each hold, which a 100 ns step leaves unchanged.
-tran 10n 210u 0 100n
+tran 10n 150u 0 100n
 write sequence.raw
 
 * each line: settled at 15 us, level at the end of the 30 us line
-compose codes values 0 31 0 1 0 16 15
+compose codes values 0 31 0 16 15
 let lines = length(codes)
 let missed = 0
 let worst_settle = 0

@@ -197,13 +197,13 @@ VARIANTS = {
     },
     "sequence": {
         "known": {},
-        "line_5_late": {"VL5": "VL5 q5 q4 pwl(0 0 170.5u 0 172.5u 0.7232)"},
+        "line_2_late": {"VL2": "VL2 q2 q1 pwl(0 0 80.5u 0 82.5u -1.4012)"},
         "far_flat": {"VOFF": "VOFF far 0 0.2"},
-        "line_5_on_code_15": {"VL5": "VL5 q5 q4 pwl(0 0 150.5u 0 152.5u 0.678)",
-                              "VL6": "VL6 q6 q5 0", "VOFF": "VOFF far q6 0"},
-        "halted": {"VL5": "VL5 q5 q4 pwl(0 0 150.5u 0 152.5u 0.678)",
-                   "VL6": "VL6 q6 q5 0", "VOFF": "VOFF far q6 0",
-                   "added": ["BHALT halt 0 V = sqrt(190u - time)"]},
+        "line_3_on_code_15": {"VL3": "VL3 q3 q2 pwl(0 0 90.5u 0 92.5u 0.678)",
+                              "VL4": "VL4 q4 q3 0", "VOFF": "VOFF far q4 0"},
+        "halted": {"VL3": "VL3 q3 q2 pwl(0 0 90.5u 0 92.5u 0.678)",
+                   "VL4": "VL4 q4 q3 0", "VOFF": "VOFF far q4 0",
+                   "added": ["BHALT halt 0 V = sqrt(130u - time)"]},
     },
     "startup": {
         "known": {},
@@ -404,8 +404,8 @@ def test_select_lines_refuse_a_swapped_edge_or_a_missing_signal(runs, figure, va
 # ------------------------------------------------------------------------------
 # Sequence bench
 # ------------------------------------------------------------------------------
-# line 4 still one LSB away at its check, line 6 30 mV over its code
-SEQUENCE = {"missed_steps": 2, "worst_settle_mv": 45.2, "worst_level_mv": 30.0}
+# line 3 still 16 LSB away at its check, line 4 30 mV over its code
+SEQUENCE = {"missed_steps": 2, "worst_settle_mv": 723.2, "worst_level_mv": 30.0}
 
 
 def test_sequence_lines_give_the_known_answers(runs):
@@ -413,10 +413,10 @@ def test_sequence_lines_give_the_known_answers(runs):
 
 
 @pytest.mark.parametrize("figure, variant, outcome, errors", [
-    # the edge into line 5 arrives 20 us late, after its check
-    ("missed_steps", "line_5_late", 3, CLEAN),
-    # far end stuck at code 0's level: the four lines on other codes are missed
-    ("missed_steps", "far_flat", 4, CLEAN),
+    # the fall into line 2 arrives 20 us late, after its check
+    ("missed_steps", "line_2_late", 3, CLEAN),
+    # far end stuck at code 0's level: the three lines on other codes are missed
+    ("missed_steps", "far_flat", 3, CLEAN),
 ])
 def test_sequence_lines_refuse_a_swapped_edge_or_a_missing_signal(runs, figure, variant,
                                                                   outcome, errors):
@@ -424,16 +424,16 @@ def test_sequence_lines_refuse_a_swapped_edge_or_a_missing_signal(runs, figure, 
 
 
 def test_sequence_counts_a_line_without_values_as_missed(runs):
-    # Line 5 lands on code 15's level, which is line 6's own.
-    landed = runs.get("sequence", "line_5_on_code_15")
+    # Line 3 lands on code 15's level, which is line 4's own.
+    landed = runs.get("sequence", "line_3_on_code_15")
     assert landed.errors() == CLEAN
-    assert landed.value("missed_steps") == 2
+    assert landed.value("missed_steps") == 1
 
-    # The transient stops at 190 us, so line 6's measures fail. Its values taken from
-    # line 5 would give 2.
+    # The transient stops at 130 us, so line 4's measures fail. Its values taken from
+    # line 3 would give 1.
     halted = runs.get("sequence", "halted")
     assert halted.errors() == ERRORS
-    assert halted.value("missed_steps") == 3
+    assert halted.value("missed_steps") == 2
 
 
 # ------------------------------------------------------------------------------
