@@ -45,7 +45,7 @@ def main(folder, target):
         print(f"plot_sequence.py: {error}", file=sys.stderr)
         return 1
     axis.set_title("Code sequence through the line latch at tt, drawn and extracted buffer and "
-                   f"boost (bench sequence, commit {made_at})", fontsize=9)
+                   f"boost\n(bench sequence, commit {made_at})", fontsize=9)
     axis.legend(loc="upper right", fontsize=8)
     figure.tight_layout()
     figure.savefig(target)
