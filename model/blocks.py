@@ -577,9 +577,7 @@ let load_gm = -(i(vmb)[2] - i(vmb)[0]) / {2 * delta}
 # ------------------------------------------------------------------------------
 # Tree output at every code, and the buffer's DC transfer
 # ------------------------------------------------------------------------------
-def code_levels(runner):
-    """Tree output of every code held, and the delay of each model edge."""
-    shifters = f"""
+SHIFTERS = f"""
 XLS0  d0 dn0 s0 sn0 vdd 0 tachy_levelshift
 XLS1  d1 dn1 s1 sn1 vdd 0 tachy_levelshift
 XLS2  d2 dn2 s2 sn2 vdd 0 tachy_levelshift
@@ -587,7 +585,10 @@ XLS3  d3 dn3 s3 sn3 vdd 0 tachy_levelshift
 XLS4  d4 dn4 s4 sn4 vdd 0 tachy_levelshift
 XTREE {TAPS} s0 s1 s2 s3 s4 sn0 sn1 sn2 sn3 sn4 vin vdd 0 tachy_tree
 """
-    # every code as an operating point, bits from the code parameter
+
+
+def code_levels(runner):
+    """Tree output of every code held, as operating points, bits from the code parameter."""
     held = "\n".join(
         f"VC{bit}  cs{bit}  0  {{vddl * (floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)}))}}\n"
         f"VCN{bit} csn{bit} 0  {{vddl * (1 - floor(code / {2 ** bit}) + 2 * floor(code / {2 ** (bit + 1)}))}}\n"
@@ -597,19 +598,21 @@ XTREE {TAPS} s0 s1 s2 s3 s4 sn0 sn1 sn2 sn3 sn4 vin vdd 0 tachy_tree
     for code in range(32):
         control += [f"alterparam code={code}", "reset", "op", f"let level_{code} = v(vin)",
                     echo([f"level_{code}"])]
-    log = runner.run("codes", BIAS + STRING + ".param code=0\n" + held + shifters,
+    log = runner.run("codes", BIAS + STRING + ".param code=0\n" + held + SHIFTERS,
                      "\n".join(control))
     values = read_figures(log, [f"level_{code}" for code in range(32)])
-    levels = np.array([values[f"level_{code}"] for code in range(32)])
+    return np.array([values[f"level_{code}"] for code in range(32)])
 
-    # the edges of the model's steps in time
+
+def select_timing(runner, levels):
+    """Delay from each model edge's code change to the tree output, by edge name."""
     schedule, end = edge_schedule(SELECT_AT_US, [SELECT_HOLD_US] * len(EDGES))
-    body = BIAS + STRING + code_sources(schedule) + shifters
+    body = BIAS + STRING + code_sources(schedule) + SHIFTERS
     runner.run("select", body, f"tran 0.1n {end:.4f}u\nwrdata select.txt v(vin)")
     table = read_table(runner.path("select.txt"), 1)
     edges = [(at, levels[before], levels[after])
              for (_, before), (at, after) in zip(schedule[:-1], schedule[1:])]
-    return {"levels": levels, "select_delay": dict(zip(EDGES, select_delays(table, edges)))}
+    return dict(zip(EDGES, select_delays(table, edges)))
 
 
 def edge_schedule(first_us, holds_us):

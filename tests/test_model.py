@@ -440,3 +440,101 @@ def test_runner_log_keeps_each_message_at_its_operating_point(tmp_path):
                                           "Note: Dynamic gmin stepping completed"]
     assert lines.index("level = 0.1") > first + 3
     assert lines.count("Note: Dynamic gmin stepping completed") == 2
+
+
+# ------------------------------------------------------------------------------
+# Whole bench and its accuracy part
+# ------------------------------------------------------------------------------
+from model import bench  # noqa: E402
+
+
+class StandInRunner:
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+
+def settled_edges():
+    """Canned settling of the three edges, as the settling part returns them."""
+    time = np.linspace(-1e-6, 12e-6, 131)
+    wave = {"time": time, "far": np.full(time.size, 1.6), "gate": np.full(time.size, 0.6),
+            "pub": np.full(time.size, 2.6), "openings": 1, "fall_trips": 1}
+    table = np.column_stack([time] + [np.full(time.size, 1.6)] * 8)
+    settled = {name: {"model": 3e-6, "transistor": 2.8e-6, "wave": wave, "table": table,
+                      "agreement": 7.14} for name in blocks.EDGES}
+    edges = {name: {"select_delay": 5e-9} for name in blocks.EDGES}
+    return {"rz": 1e5}, edges, settled
+
+
+@pytest.fixture
+def stand_in_bench(tmp_path, monkeypatch):
+    """The bench's block runs replaced by known answers: code 9 10 mV high, sigma known."""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "netlist" / "tachy_string.sp").read_text() +
+                       (ROOT / "netlist" / "tachy_buffer.sp").read_text())
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    for name, value in {"SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(header),
+                        "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_CORNER": "tt",
+                        "SIGNOFF_VDD": "3.3"}.items():
+        monkeypatch.setenv(name, value)
+
+    levels = accuracy.ideal(np.arange(32)).astype(float)
+    levels[9] += 0.010
+    grid = np.linspace(0.15, 1.65, 301)
+    device = {"pair_area": 20e-12, "load_area": 40e-12, "resistor_area": 1e-9,
+              "pair_gm": 8e-6, "pair_current": 0.5e-6, "load_gm": 8e-6,
+              "load_gm_degenerated": 4e-6, "load_current": 0.5e-6}
+    mismatch = {"pmos_delvto": 4.5e-9, "pmos_factuo": 0.0, "nmos_delvto": 7e-9,
+                "nmos_factuo": 0.0}
+    monkeypatch.setattr(spice, "Runner", StandInRunner)
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    monkeypatch.setattr(accuracy, "RPPD_MISMATCH", 0.0)
+    monkeypatch.setattr(accuracy, "kit_mismatch", lambda: mismatch)
+    monkeypatch.setattr(blocks, "operating_points", lambda runner: [{"gate": 0.6}] * 3)
+    monkeypatch.setattr(blocks, "code_levels", lambda runner: levels)
+    monkeypatch.setattr(blocks, "devices", lambda *arguments: device)
+    monkeypatch.setattr(blocks, "transfer", lambda runner: np.column_stack([grid, grid]))
+    monkeypatch.setattr(blocks, "noise", lambda runner, code: noise_plot())
+    pair = 4.5e-3 / math.sqrt(20)
+    load = 7e-3 / math.sqrt(40) * 0.5
+    return tmp_path, 10 + 3e3 * math.sqrt(2 * pair ** 2 + 2 * load ** 2)
+
+
+def printed(text):
+    return dict(line.split(" = ") for line in text.splitlines())
+
+
+def test_accuracy_part_prints_the_error_budget_without_settling(stand_in_bench, monkeypatch,
+                                                                 capsys):
+    folder, expected = stand_in_bench
+
+    def refused(*arguments):
+        raise AssertionError("the accuracy part ran a settling block")
+
+    monkeypatch.setattr(bench, "settling_part", refused)
+    monkeypatch.setattr(blocks, "transistor_steps", refused)
+    monkeypatch.setattr(blocks, "select_timing", refused)
+    assert bench.main(["accuracy"]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert float(figures["error_mv"]) == pytest.approx(expected, abs=1e-3)
+    assert figures["worst_code"] == "9"
+    assert "rise_agreement_pct" not in figures
+    assert (folder / "run" / "linearity.csv").exists()
+    assert not (folder / "build" / "model").exists()
+
+
+def test_whole_bench_prints_the_same_error_budget(stand_in_bench, monkeypatch, capsys):
+    folder, expected = stand_in_bench
+    monkeypatch.setattr(bench, "settling_part", lambda *arguments: settled_edges())
+    assert bench.main([]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert float(figures["error_mv"]) == pytest.approx(expected, abs=1e-3)
+    assert figures["rise_agreement_pct"] == "7.14"
+    assert (folder / "build" / "model" / "tt" / "rise.csv").exists()
+
+
+@pytest.mark.parametrize("arguments", [["settling"], ["accuracy", "noise"], ["Accuracy"]])
+def test_bench_refuses_an_unknown_part(arguments, capsys):
+    assert bench.main(arguments) == 2
+    assert "unknown part" in capsys.readouterr().err
