@@ -2,13 +2,22 @@
 * ==============================================================================
 * taps.sp  tree output of each code at its own operating point
 * ==============================================================================
-.include bench/rig.sp
+.include bench/rig_string.sp
 
 VDD   vdd   0     {vdd}
-VDDO  vddo  0     {vdd}
-IREF  ib    0     1u
 
-.include bench/op_hold.sp
+* level shifters and tree as tachy_channel joins them
+* At DC the buffer's input pair loads the tree output with its gates alone, so the bench
+* holds a copy of the pair's gates and none of the buffer's loops.
+XLS0  d0 dn0 s0 sn0 vdd 0 tachy_levelshift
+XLS1  d1 dn1 s1 sn1 vdd 0 tachy_levelshift
+XLS2  d2 dn2 s2 sn2 vdd 0 tachy_levelshift
+XLS3  d3 dn3 s3 sn3 vdd 0 tachy_levelshift
+XLS4  d4 dn4 s4 sn4 vdd 0 tachy_levelshift
+XTREE t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23
++     t24 t25 t26 t27 t28 t29 t30 t31 s0 s1 s2 s3 s4 sn0 sn1 sn2 sn3 sn4 vin vdd 0 tachy_tree
+XMPB1 vdd   vin   vdd   vdd  sg13_hv_pmos w=5u   l=2u    ng=1
+XMPB2 vdd   vin   vdd   vdd  sg13_hv_pmos w=5u   l=2u    ng=1
 
 * code bits from the code voltage, through 1 kOhm
 * The 0.01 keeps floor() clear of the solver's rounding of the code voltage.
@@ -35,28 +44,23 @@ RD4   cs4   d4    1k
 RDN4  csn4  dn4   1k
 
 .control
-save v(vdd) v(xdut.vin) v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4)
-+    v(xdut.sn0) v(xdut.sn1) v(xdut.sn2) v(xdut.sn3) v(xdut.sn4)
-option noinit
+save v(vdd) v(vin) v(s0) v(s1) v(s2) v(s3) v(s4) v(sn0) v(sn1) v(sn2) v(sn3) v(sn4)
+dc vcode 0 31 1
 
 let lsb = (1.6012 - 0.2) / 31
 let wrong = 0
 let worst = 0
 let stuck = 0
+let points = length(v(vin))
 let code = 0
 while code < 32
-  * Each point is the start of a transient of 1 ns, because only a transient's operating
-  * point keeps the initial conditions of bench/op_hold.sp through its search. Node sets
-  * are dropped by gmin stepping, and with them a DC sweep's points fell back on the
-  * transient fallback at ff_hot and needed a new search at 23 of 31 codes at sf_cold.
-  alter vcode dc = $&code
-  tran 1n 1n
-
   * Each level starts where it reads as wrong, so a point that is not there counts.
   let level = 100
-  let level = v(xdut.vin)[0]
   let rail = 0
-  let rail = v(vdd)[0]
+  if code < points
+    let level = v(vin)[code]
+    let rail = v(vdd)[code]
+  end
   let error = abs(level - 0.2 - code * lsb)
   if error > worst
     let worst = error
@@ -72,9 +76,11 @@ while code < 32
     let high = rest - 2 * floor(rest / 2)
     let rest = floor(rest / 2)
     let true_level = -10
-    let true_level = v(xdut.s$&bit)[0]
     let complement_level = -10
-    let complement_level = v(xdut.sn$&bit)[0]
+    if code < points
+      let true_level = v(s$&bit)[code]
+      let complement_level = v(sn$&bit)[code]
+    end
     let true_off = abs(true_level - high * rail)
     let complement_off = abs(complement_level - (1 - high) * rail)
     if true_off > 0.1 or complement_off > 0.1

@@ -103,8 +103,9 @@ VARIANTS = {
 
 # inputs that are not there, each with the figures that the preset levels then give
 MISSING = {
-    "vin_missing": ({"BE25": None}, {"wrong_codes": 32, "worst_vin_mv": 99800,
-                                     "wrong_shifters": 0}),
+    "vin_missing": ({"XDUT": "XDUT vdd code vout s0 sn0 s1 sn1 s2 sn2 s3 sn3 s4 sn4 "
+                              "stand_in_channel"},
+                    {"wrong_codes": 32, "worst_vin_mv": 99800, "wrong_shifters": 160}),
     "shifter_missing": ({"BS3": None}, {"wrong_codes": 32, "wrong_shifters": 32}),
 }
 

@@ -7,9 +7,9 @@ VDD   vdd   0     {vdd}
 VCODE code  0     0
 
 * tree output: taps 9 and 10 swapped with unequal errors, code 3 high and code 25 low
-XDUT  vdd   code  stand_in_channel
+XDUT  vdd   code  vin s0 sn0 s1 sn1 s2 sn2 s3 sn3 s4 sn4 stand_in_channel
 
-.subckt stand_in_channel vdd code
+.subckt stand_in_channel vdd code vin s0 sn0 s1 sn1 s2 sn2 s3 sn3 s4 sn4
 BIDEAL ideal 0    V = 0.2 + v(code) * 1.4012 / 31
 BE9   e9    ideal V = (abs(v(code) - 9) < 0.5) * (1.4012 / 31 + 0.004)
 BE10  e10   e9    V = (abs(v(code) - 10) < 0.5) * (-1.4012 / 31 - 0.002)
