@@ -18,7 +18,7 @@ SCHEDULES = {
     "hold":     [(0, 0), (5, 31), (50, 0), (95, 15)],
     "startup":  [(0, 0), (60, 31)],
     "wake":     [(0, 31), (100, 0), (145, 31)],
-    "select":   [(2 * code, code) for code in range(32)] + [(64, 0)],
+    "select":   [(code, code) for code in range(32)] + [(32, 0)],
     "partial":  [(0, 0), (5, 16), (35, 17), (50, 19), (65, 23), (80, 19), (95, 17), (110, 16)],
     "half_fall": [(0, 0), (5, 16), (35, 0)],
     "sequence": [(30 * line, code) for line, code in

@@ -13,9 +13,11 @@ IREF  ib    0     1u
 
 .control
 save v(xdut.vin)
-tran 10n 66u
+* The tree output settles within 0.3 us of each code edge, and each figure is a level 0.9 us
+* after one, so the step may grow to 100 ns between the edges.
+tran 10n 33u 0 100n
 
-* level 2 us after each code edge, code 0 again at the end
+* level 0.9 us after each code edge, code 0 again at the end
 let lsb = (1.6012 - 0.2) / 31
 let wrong = 0
 let worst = 0
@@ -25,7 +27,7 @@ while step < 33
   if step = 32
     let code = 0
   end
-  let at_time = (2 * step + 1.9) * 1e-6
+  let at_time = (step + 0.9) * 1e-6
   let level = 100
   meas tran level find v(xdut.vin) at=$&at_time
   let error = abs(level - 0.2 - code * lsb)

@@ -189,10 +189,10 @@ VARIANTS = {
     "select": {
         "known": {},
         # code 9 30 mV low and code 10 one LSB high, the larger error second
-        "worst_second": {"VE9": "VE9 tap9 tap8 pwl(0 0 18u 0 18.0005u 0.0152)",
-                         "VE10": "VE10 tap10 tap9 pwl(0 0 20u 0 20.0005u 0.1204)",
-                         "VE11": "VE11 tap11 tap10 pwl(0 0 22u 0 22.0005u 0)"},
-        "code_20_late": {"VE20": "VE20 tap20 tap19 pwl(0 0 43u 0 43.0005u 0.0452)"},
+        "worst_second": {"VE9": "VE9 tap9 tap8 pwl(0 0 9u 0 9.00025u 0.0152)",
+                         "VE10": "VE10 tap10 tap9 pwl(0 0 10u 0 10.00025u 0.1204)",
+                         "VE11": "VE11 tap11 tap10 pwl(0 0 11u 0 11.00025u 0)"},
+        "code_20_late": {"VE20": "VE20 tap20 tap19 pwl(0 0 21.5u 0 21.50025u 0.0452)"},
         "vin_flat": {"VE32": "VE32 vin 0 0.2"},
     },
     "sequence": {
@@ -391,7 +391,7 @@ def test_select_keeps_the_larger_error_in_either_order(runs):
 
 
 @pytest.mark.parametrize("figure, variant, outcome, errors", [
-    # code 20's step arrives 3 us late, after its sample, so it is counted with 9 and 10
+    # code 20's step arrives 1.5 us late, after its sample, so it is counted with 9 and 10
     ("wrong_codes", "code_20_late", 3, CLEAN),
     # tree output stuck at code 0's level: every other code is wrong
     ("wrong_codes", "vin_flat", 31, CLEAN),
