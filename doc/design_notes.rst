@@ -1054,3 +1054,156 @@ library writes and removes one fixed file in /tmp as it loads, so one of the two
 "No such file or directory: '/tmp/bondpad_code_pre.py'" and CI failed after 94 s (clean clone of
 commit b89dcff). The main job runs the schematic again. Running it on the drawn cells needs a GDS
 that neither job rewrites while the other reads it, which is left open.
+
+20 Operating points from the transient fallback
+===============================================
+
+ngspice turns a failed operating-point search into a transient one without stopping, and the
+result passed. In the clean-clone run of commit d31d08d, 8 of the 50 offset samples at tt (samples
+7, 14, 22, 26, 34, 46, 48 and 49) and both transients of the boost bench at ss_cold took that
+fallback, and the offset deck held no detector and printed no detector state.
+
+The offset samples stop in the fall detector's loop. DF low enables the slew tail, the tail lifts
+GATE, and GATE drives the detector copy, whose current, mirrored into DETF, holds DF low. Held at
+DF alone through the search, all 11 samples that fell back with either a plain or a node-set
+operating point converged without the fallback; held at DB alone 4 did, at SW alone 3. A node set
+rescued one set of samples and lost another, so the failure lies in the homotopy's path, not in a
+missing DC path. ngspice releases both .ic and .nodeset after the first pass of an ``op``, and
+keeps an .ic through the whole search only for a transient's starting point. The offset bench is
+therefore a 10 us transient whose operating point holds DB, SW and DF as bench/op_hold.sp does,
+with the routes of tachy_wires loaded. It prints the detectors' states and prints offset_mv only
+where both detectors are idle, the far end is within half an LSB of its input and it moved less
+than 0.01 mV over the last 5 us. All 50 samples now converge by dynamic gmin stepping, and the
+sigma moved from 1.549081 to 1.549106 mV (at most 1.3 uV a sample).
+
+The boost bench at ss_cold fell back because the bleed stack's inner nodes (nb1 to nb6) have no DC
+path while XMBLS is off. The channel's configuration had the cure, a 10 TOhm shunt on every node,
+but buffer.toml and boost.toml did not. Both now carry it, and the boost bench holds the detector
+outputs as the others do. The fallback's point and the direct one differ only at those inner nodes
+(0.26 to 0.30 V against 0.40 to 0.43 V), which moved trip_mv at ss_cold by 0.25 mV (62.26 to 62.51
+mV).
+
+The static tap bench found the same with node sets, so it leaves the buffer out (note 22), and every
+one of its points converges by gmin stepping.
+
+21 Measurements that passed on a dead signal
+============================================
+
+A figure that a dead or inverted signal still prints is a pass that proves nothing. The following
+were found by known-answer runs of each bench's lines on ideal stand-ins and are mended in the
+benches.
+
+- The partial bench's three rows are max-only. A far end that never rose gave about 0 mV of
+  overshoot, and a stuck or inverted SW or DF counted 0 openings or trips. Each figure is now
+  printed only where every held level is within half an LSB of its code, each detector is idle at
+  every window's end, the switch opens on the half-scale rise and DF trips on the 4-LSB fall. Both
+  trips were counted at all five corners (schematic) before they became conditions.
+- A loop of the wrong sign read as 234 degrees of phase margin, and a level without a unity-gain
+  crossing kept the level before it. The loop benches clear each level's measures and withhold the
+  margin where a level has no crossing or a margin outside 180 degrees either way.
+- A dead far end gives every offset sample the same offset, and a sigma of 0 would pass its row
+  (note 20 gives the offset bench's conditions).
+- The step, hold and startup benches used the values of failed measures in later lines, so a wrong
+  or missing signal ended the run on an ngspice error, not on the measurement. Each measure's
+  result is now set first to a value that no figure can stand on, and each figure is printed only
+  where the measures it takes ran. Of the bench lines' refusal cases, one still ends on an ngspice
+  error, the step bench without a DF node at all, where the deck cannot read the vector.
+- The idle and wake benches printed their currents whatever level the far end held. They print only
+  where the far end holds its code's level.
+
+22 Cost of the proof
+====================
+
+The clean-clone run of commit d31d08d took 2204 s on 8 cores and about 14,000 CPU-seconds, so two
+cores would need about 7,100 s against CI's limit of 7,200 s. Most of it was spent in work that no
+row read: faults that reran a 66 us transient of the whole channel to see one wrong tap level,
+benches that ran on after their figures were taken, and the half-scale fall of the partial bench.
+
+A transient's cost is set by its code edges. Each code edge switches level shifters whose outputs
+swing in 0.25 to 0.35 ns, and the step stays at 4 to 20 ps for about 10 ns, so an edge takes about
+500 time points at about 12 ms each, against about 1 ms for a point in a quiet hold. The select
+bench spends 95% of its time within 50 ns of its 33 code edges, and the sequence bench about 1,500
+points at each line edge, a third of them in the latch's clock burst. A larger maximum step helps
+only between the edges, and the maximum step of the step, rise and partial benches stays at their 5
+ns print step, because backward Euler damps their overshoots more the longer the step (note 19).
+
+The following changes were made. No row, corner, sample count, block or logic left the runs.
+
+- The tree and string faults run a static tap bench: one DC sweep of the code through the string,
+  the five shifters and the tree, loaded by a copy of the input pair's gates, with the tree output
+  against each code's level and each shifter's outputs against their rails (row tap_codes). It
+  takes about 3 s a corner, against 204 s for the select bench that the faults ran before.
+- The model bench runs its accuracy part alone as bench model_accuracy (operating points, code
+  levels, device copies, transfer and noise, without the settling tables and the transistor step),
+  which gives the same error_mv to every digit. The string fault moves its error_mv to 205.6 mV at
+  tt (row accuracy_budget), so a circuit fault moves a figure of the model again, for 42 s a run.
+- The boost bench ends each transient where its detector crosses mid-supply, and gives no figure
+  where it never does.
+- The mismatch samples of the rise run a rise-only deck (bench/rise.sp) that shares the step
+  bench's circuit and its rise measures (bench/step_rig.sp and bench/step_rise.sp) and ends at 50
+  us.
+- The partial bench ends after its last small step; the half-scale fall is the record target make
+  half-fall.
+- The sequence bench runs five lines (power-up at code 0, the full-scale rise and fall, the
+  half-scale rise and the carry fall from code 16 to 15, which switches every bit), where it ran
+  twelve. The shorter lines that it dropped (1-LSB steps, and steps between mid codes) are run at
+  every corner by the partial bench.
+- The hold and wake benches step up to 250 ns between edges, the startup bench up to 100 ns, and
+  the select bench holds each code 1 us and reads the tree output 0.9 us after its edge, with steps
+  up to 100 ns.
+
+The following table gives each bench's time at tt before and after, from single runs on the
+extracted buffer and boost while two to eight other runs shared the machine, so each time is good to
+about 15%, and the figures that moved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt
+     - Before (s)
+     - After (s)
+     - Figures
+   * - step (rise and fall)
+     - 93
+     - 85
+     - the same to every printed digit
+   * - rise (mismatch samples)
+     - 93, as step
+     - 51
+     - the rise's figures of step, the same
+   * - partial
+     - 175
+     - 152
+     - the same; half-scale fall moved to make half-fall (1.2316 us, 13.967 mV)
+   * - select
+     - 204
+     - 193
+     - worst_vin_mv 0.904 to 0.9029, read 1 us earlier
+   * - sequence
+     - 467
+     - 254
+     - missed_steps 0, stress_v 3.3619 V, both the same
+   * - hold
+     - 46
+     - 36
+     - the same
+   * - startup
+     - 74
+     - 27
+     - rise_us 2.782 to 2.791 us, wake_us -0.214 to -0.219 us
+   * - wake
+     - 58
+     - 52
+     - the same
+   * - boost_trip
+     - 15 (tt), 447 (ss_cold)
+     - 9 (tt), 6 (ss_cold)
+     - trip_mv at ss_cold 62.26 to 62.51 mV (note 20)
+   * - tree and string faults
+     - 204 a corner (select)
+     - 3 a corner (taps)
+     - wrong_codes 2 and 26
+   * - model
+     - 296
+     - 234
+     - the same; model_accuracy alone 42 s

@@ -75,6 +75,19 @@ def edited(text, changes, added=()):
     return "\n".join(lines + list(added))
 
 
+def simulate(folder, text):
+    """Log and exit status of ngspice on one deck, written with its log into a new folder."""
+    folder.mkdir()
+    (folder / "deck.sp").write_text(f"{text}\n.end\n")
+    # The empty folder as the start-up folder keeps a user's .spiceinit out.
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=120,
+                            env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    log = result.stdout + result.stderr
+    (folder / "deck.log").write_text(log)
+    return log, result.returncode
+
+
 class Run:
     """Figures and simulator errors of one stand-in deck."""
 
@@ -117,17 +130,8 @@ class Runs:
             added = changes.pop("added", ())
             netlist = edited((CASES / f"{stand_in or bench}.sp").read_text(), changes, added)
             folder = self.folder / f"{bench}_{variant}_{len(self.done)}"
-            folder.mkdir()
-            (folder / "deck.sp").write_text(
-                f"* {bench} bench lines on the {variant} stand-in\n{netlist}\n"
-                f"{control_text(deck)}\n.end\n")
-            # The empty folder as the start-up folder keeps a user's .spiceinit out.
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                                    text=True, timeout=120,
-                                    env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-            log = result.stdout + result.stderr
-            (folder / "deck.log").write_text(log)
-            self.done[key] = Run(log, result.returncode)
+            self.done[key] = Run(*simulate(folder, f"* {bench} bench lines on the {variant} "
+                                                   f"stand-in\n{netlist}\n{control_text(deck)}"))
         return self.done[key]
 
 

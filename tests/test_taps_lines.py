@@ -1,9 +1,6 @@
 # ==============================================================================
 # test_taps_lines.py  tap bench measurement lines on ideal stand-ins
 # ==============================================================================
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +9,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 from printed import number, read_log  # noqa: E402
+
+from test_bench_lines import control_text, edited  # noqa: E402
+from test_bench_lines import simulate as run_deck  # noqa: E402
 
 CASES = Path(__file__).parent / "cases" / "taps"
 LSB_MV = 1401.2 / 31
@@ -24,49 +24,18 @@ BITS = ["floor(v(code) / {0} + 0.01) - 2 * floor(v(code) / {1} + 0.01)".format(2
 # ------------------------------------------------------------------------------
 # Stand-in runs
 # ------------------------------------------------------------------------------
-def control_block():
-    """The .control block of the tap bench, as its file holds it now."""
-    blocks = re.findall(r"(?ims)^\.control\s*$.*?^\.endc\s*$",
-                        (ROOT / "bench" / "taps.sp").read_text())
-    assert len(blocks) == 1, f"the tap bench holds {len(blocks)} .control blocks"
-    return blocks[0]
-
-
-def stand_in(changes):
-    """The stand-in with whole element lines replaced, or dropped where the change is None."""
-    wanted = {name.lower(): line for name, line in changes.items()}
-    lines, found = [], set()
-    for line in (CASES / "taps.sp").read_text().splitlines():
-        words = line.split()
-        name = words[0].lower() if words else ""
-        if name in wanted:
-            found.add(name)
-            if wanted[name] is not None:
-                lines.append(wanted[name])
-        else:
-            lines.append(line)
-    assert found == set(wanted), f"the stand-in has no element {set(wanted) - found}"
-    return "\n".join(lines)
-
-
 def simulate(folder, changes):
     """Figures and first simulator error of the bench lines on one stand-in."""
-    folder.mkdir()
-    (folder / "deck.sp").write_text(f"* tap bench lines on a stand-in\n{stand_in(changes)}\n"
-                                    f"{control_block()}\n.end\n")
-    # The empty folder as the start-up folder keeps a user's .spiceinit out.
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=120,
-                            env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    log = result.stdout + result.stderr
-    (folder / "deck.log").write_text(log)
+    text = (f"* tap bench lines on a stand-in\n{edited((CASES / 'taps.sp').read_text(), changes)}\n"
+            f"{control_text(ROOT / 'bench' / 'taps.sp')}")
+    log, returncode = run_deck(folder, text)
     figures, error = read_log(log)
     values = {}
     for name in ("wrong_codes", "worst_vin_mv", "wrong_shifters"):
         printed = figures.get(name, [])
         assert len(printed) == 1, f"{name} printed {len(printed)} times"
         values[name] = number(printed[0])
-    return values, error or (result.returncode and f"exit {result.returncode}")
+    return values, error or (returncode and f"exit {returncode}")
 
 
 # ------------------------------------------------------------------------------

@@ -71,10 +71,12 @@ DRC, LVS and one row at every corner): the buffer alone has 54.3 degrees of phas
 and the detector trips 64 to 92 mV below its idle GATE level. The line latch has no mismatch
 against its reference model and no unknown output after reset (logic bench), and the stock flow
 routes it with no violation, with 29.02 ns of setup slack at the slow corner and 0.106 ns of hold
-slack at the fast corner, both with a 5% derate (flow bench). The four planted faults are a Miller
-capacitor typo in the netlist and the layout script (phase_margin), two swapped leaf taps of the
-tree (select_codes), a string segment typed ten times too long (error_budget) and a hold register
-enabled by SEL (latch_bench).
+slack at the fast corner, both with a 5% derate (flow bench). The planted faults of the channel are
+a Miller capacitor typo in the netlist and the layout script (phase_margin), two swapped leaf taps
+of the tree (tap_codes, the static tap bench), a string segment typed ten times too long (tap_codes,
+and accuracy_budget, the model's accuracy part run alone) and a hold register enabled by SEL
+(latch_bench). The buffer's own configuration plants a dropped gate wire of the input pair in its
+layout (LVS).
 
 The speed of the boost is judged against a copy with both detectors held off (make boost-off, step
 bench, schematic). The following table gives the rising and falling settling times of both and the
@@ -97,8 +99,9 @@ The model's rise beside the extracted transistors' at every corner (bench model)
 ![Model against transistors](doc/model_rise.png)
 
 The far end and OUT through the code sequence at tt, driven through the line latch, are shown
-below. The plot comes from a run of the sequence on the drawn and extracted buffer and boost (the
-main job of the clean-clone CI of commit 6fa2252); `make sequence` itself now runs the schematic.
+below. The plot comes from the main job (`make sequence`) on the drawn and extracted buffer and
+boost, and its title names the commit it ran on. The sequence holds five lines: power-up at code 0,
+the full-scale rise and fall, the half-scale rise and the carry fall from code 16 to 15.
 
 ![Code sequence at tt](doc/sequence_tt.png)
 
@@ -109,7 +112,8 @@ The drawn buffer (left) and boost (right), from layout/draw.py, are shown below.
 ## 3 Use
 
 The main job runs the whole channel, driven through the line latch, through the code sequence at
-typical on the schematic and plots the far end of the line to doc/sequence_tt.png:
+typical on the drawn and extracted buffer and boost and plots the far end of the line to
+doc/sequence_tt.png (SEQUENCE_PLOT names another file; CI writes build/sequence_tt.png):
 
     make sequence
 
@@ -123,9 +127,11 @@ setup`). The following targets are run outside CI and their results are committe
 
 | Target | Result |
 |---|---|
-| `make layout` | build/gds and doc/layout.png |
+| `make layout` | build/gds, the drawn buffer and boost |
+| `make picture` | doc/layout.png from build/gds |
 | `make boost-off` | doc/boost.csv, rise and fall with and without the boost at every corner |
-| `make crossings` | doc/crossings.rst, each block's shortest bench, the loops and the step at the crossings of the corners |
+| `make crossings` | doc/crossings.rst from the report of `signoff run bench/crossings.toml`, each block's shortest bench, the loops and the step at nine crossings of the corners |
+| `make half-fall` | the half-scale fall (code 0 to 16 and back) at every corner, a record that no row reads |
 | `make stress-table` | doc/stress.csv, every MOS's worst terminal voltages at ff_hot and fs_hot |
 | `make model-figures` | doc/model_rise.png, doc/linearity.png and doc/column.png from build/model |
 | `make logic`, `make flow` | the latch's testbench and its stock OpenROAD flow alone |
