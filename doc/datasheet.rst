@@ -370,7 +370,8 @@ bench model) is shown below. The records are build/model/CORNER/column.csv.
 
 .. image:: column.png
 
-The code sequence at tt through the line latch (make sequence, schematic) is shown below.
+The code sequence at tt through the line latch (make sequence, on the drawn and extracted buffer and
+boost, five lines) is shown below, and its title names the commit it ran on.
 
 .. image:: sequence_tt.png
 
