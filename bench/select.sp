@@ -2,17 +2,11 @@
 * ==============================================================================
 * select.sp  codes 0 to 31 and back to 0, tree output against the ideal level
 * ==============================================================================
-.include bench/rig.sp
-.include bench/op_hold.sp
-
-VDD   vdd   0     {vdd}
-VDDO  vddo  0     {vdd}
-IREF  ib    0     1u
-
+.include bench/tap_rig.sp
 .include bench/select_codes.sp
 
 .control
-save v(xdut.vin)
+save v(vin)
 * The tree output settles within 0.3 us of each code edge, and each figure is a level 0.9 us
 * after one, so the step may grow to 100 ns between the edges.
 tran 10n 33u 0 100n
@@ -29,7 +23,7 @@ while step < 33
   end
   let at_time = (step + 0.9) * 1e-6
   let level = 100
-  meas tran level find v(xdut.vin) at=$&at_time
+  meas tran level find v(vin) at=$&at_time
   let error = abs(level - 0.2 - code * lsb)
   if error > lsb / 2
     let wrong = wrong + 1

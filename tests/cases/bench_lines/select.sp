@@ -6,9 +6,9 @@
 VDD   vdd   0     {vdd}
 
 * tree output, one step a code each microsecond, code 9 one LSB high and code 10 30 mV low
-XDUT  vdd   stand_in_channel
+XDUT  vdd   vin   stand_in_channel
 
-.subckt stand_in_channel vdd
+.subckt stand_in_channel vdd vin
 VE0   tap0  0     0.2
 VE1   tap1  tap0  pwl(0 0 1u 0 1.00025u 0.0452)
 VE2   tap2  tap1  pwl(0 0 2u 0 2.00025u 0.0452)
