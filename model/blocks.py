@@ -14,9 +14,11 @@ SELECT_AT_US = 0.1
 SELECT_HOLD_US = 0.05
 
 # code edges of the model's steps in the order one transient makes them, each with the hold
-# after it that bench/step.sp and bench/partial.sp give it
-EDGES = {"rise":      (0, 31, 45.0),
-         "fall":      (31, 0, 45.0),
+# after it. The half-scale rise keeps the 30 us that bench/partial.sp gives it. The full-scale
+# edges hold 20 us, where bench/step.sp holds 45 us: their transistor times came out the same to
+# every printed digit at tt and fs_hot, and the transient takes 75 us where it took 125 us.
+EDGES = {"rise":      (0, 31, 20.0),
+         "fall":      (31, 0, 20.0),
          "half_rise": (0, 16, 30.0)}
 
 SOURCES = """
@@ -588,18 +590,19 @@ XTREE {TAPS} s0 s1 s2 s3 s4 sn0 sn1 sn2 sn3 sn4 vin vdd 0 tachy_tree
 
 
 def code_levels(runner):
-    """Tree output of every code held, as operating points, bits from the code parameter."""
-    held = "\n".join(
-        f"VC{bit}  cs{bit}  0  {{vddl * (floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)}))}}\n"
-        f"VCN{bit} csn{bit} 0  {{vddl * (1 - floor(code / {2 ** bit}) + 2 * floor(code / {2 ** (bit + 1)}))}}\n"
+    """Tree output of every code held, one point of a DC sweep of the code a code."""
+    # The 0.01 keeps floor() clear of the solver's rounding of the code voltage.
+    held = "VCODE code 0 0\n" + "\n".join(
+        f"BC{bit}  cs{bit}  0  V = {{vddl}} * (floor(v(code) / {2 ** bit} + 0.01) - "
+        f"2 * floor(v(code) / {2 ** (bit + 1)} + 0.01))\n"
+        f"BCN{bit} csn{bit} 0  V = {{vddl}} * (1 - floor(v(code) / {2 ** bit} + 0.01) + "
+        f"2 * floor(v(code) / {2 ** (bit + 1)} + 0.01))\n"
         f"RD{bit}  cs{bit}  d{bit}  1k\n"
         f"RDN{bit} csn{bit} dn{bit} 1k" for bit in range(5))
-    control = []
+    control = ["dc vcode 0 31 1"]
     for code in range(32):
-        control += [f"alterparam code={code}", "reset", "op", f"let level_{code} = v(vin)",
-                    echo([f"level_{code}"])]
-    log = runner.run("codes", BIAS + STRING + ".param code=0\n" + held + SHIFTERS,
-                     "\n".join(control))
+        control += [f"let level_{code} = v(vin)[{code}]", echo([f"level_{code}"])]
+    log = runner.run("codes", BIAS + STRING + held + SHIFTERS, "\n".join(control))
     values = read_figures(log, [f"level_{code}" for code in range(32)])
     return np.array([values[f"level_{code}"] for code in range(32)])
 
