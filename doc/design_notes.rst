@@ -1140,8 +1140,11 @@ The following changes were made. No row, corner, sample count, block or logic le
 - The boost bench ends each transient where its detector crosses mid-supply, and gives no figure
   where it never does.
 - The mismatch samples of the rise run a rise-only deck (bench/rise.sp) that shares the step
-  bench's circuit and its rise measures (bench/step_rig.sp and bench/step_rise.sp) and ends at 50
-  us.
+  bench's circuit and its rise measures (bench/step_rig.sp and bench/step_rise.sp), ends at 50 us
+  and steps up to 20 ns. The samples' rows bound times, counts and a ratio with wide margins, and
+  at sf_cold (sample 1) the 20 ns step moved rise_us from 3.172 to 3.180 us and the overshoot from
+  6.16 to 5.84 mV, against 10 ns (3.174 us, 6.03 mV) and 5 ns, with the same opening count and
+  rearm_ratio. The step bench keeps 5 ns at every corner for its overshoot.
 - The partial bench ends after its last small step; the half-scale fall is the record target make
   half-fall.
 - The sequence bench runs five lines (power-up at code 0, the full-scale rise and fall, the
@@ -1151,6 +1154,18 @@ The following changes were made. No row, corner, sample count, block or logic le
 - The hold and wake benches step up to 250 ns between edges, the startup bench up to 100 ns, and
   the select bench holds each code 1 us and reads the tree output 0.9 us after its edge, with steps
   up to 100 ns.
+- The select and tap benches share one rig (bench/tap_rig.sp) of the string, the five shifters
+  and the tree, whose output is loaded by a copy of the input pair's gates, inverted as in the
+  buffer. The buffer, the boost and their loops no longer run in the select bench, which made a
+  run about 40% cheaper for the same levels (worst_vin_mv 0.903 at tt).
+- The model's transistor step holds the full-scale rise 20 us where it held 45 us. The rise and
+  fall times are the same to every printed digit at tt and fs_hot, and the half-scale rise that
+  follows them settles 3 ns earlier (2.738 to 2.735 us at tt, 3.091 to 3.088 us at fs_hot). The
+  model reads the 32 code levels from one DC sweep of the code, where it solved 32 operating
+  points with the circuit read again each time, with the same levels to every printed digit, so
+  the accuracy part alone takes 14 s where it took 42 s.
+- CI gives the sign-off one core less than the machine has, so that the main job runs on its own
+  core. With more runs than cores, each run took up to a third more CPU time in contention.
 
 The following table gives each bench's time at tt before and after, from single runs on the
 extracted buffer and boost while two to eight other runs shared the machine, so each time is good to

@@ -14,11 +14,12 @@ SELECT_AT_US = 0.1
 SELECT_HOLD_US = 0.05
 
 # code edges of the model's steps in the order one transient makes them, each with the hold
-# after it. The half-scale rise keeps the 30 us that bench/partial.sp gives it. The full-scale
-# edges hold 20 us, where bench/step.sp holds 45 us: their transistor times came out the same to
-# every printed digit at tt and fs_hot, and the transient takes 75 us where it took 125 us.
+# after it. The fall and the half-scale rise keep the 45 us and 30 us that bench/step.sp and
+# bench/partial.sp give them. The full-scale rise holds 20 us, after which the fall's transistor
+# time came out the same to every printed digit at tt and fs_hot, and the half-scale rise's 3 ns
+# earlier, as its slow nodes still carry the shorter hold.
 EDGES = {"rise":      (0, 31, 20.0),
-         "fall":      (31, 0, 20.0),
+         "fall":      (31, 0, 45.0),
          "half_rise": (0, 16, 30.0)}
 
 SOURCES = """
