@@ -43,20 +43,18 @@ build/latch/tachy_latch.sp: rtl/tachy_latch.sv netlist/latch_cells.py
 # layout always redraws, as the layout faults need; the GDS files are remade only when the
 # script changes, so the main job and the tests can share them.
 GDS := build/gds/tachy_buffer.gds build/gds/tachy_boost.gds
+in_private_tmp = scratch=$$(mktemp -d) || exit 1; TMPDIR=$$scratch $(1); status=$$?; \
+  rm -rf $$scratch; exit $$status
 
 layout:
-	@scratch=$$(mktemp -d) || exit 1; \
-	TMPDIR=$$scratch $(LAYOUT_PYTHON) layout/draw.py build/gds; status=$$?; \
-	rm -rf $$scratch; exit $$status
+	@$(call in_private_tmp,$(LAYOUT_PYTHON) layout/draw.py build/gds)
 
 $(GDS) &: layout/draw.py
 	$(MAKE) layout
 
 # picture of the drawn cells, committed, so never remade in CI
 picture: $(GDS)
-	@scratch=$$(mktemp -d) || exit 1; \
-	TMPDIR=$$scratch $(LAYOUT_PYTHON) layout/picture.py build/gds doc/layout.png; status=$$?; \
-	rm -rf $$scratch; exit $$status
+	@$(call in_private_tmp,$(LAYOUT_PYTHON) layout/picture.py build/gds doc/layout.png)
 
 # rise and fall with and without the boost at every corner, schematic, into doc/boost.csv and its plot
 # The copy holds the detector off through bench/boost_off.patch, so its boost rows miss
