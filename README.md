@@ -131,7 +131,7 @@ setup`). The following targets are run outside CI and their results are committe
 | `make picture` | doc/layout.png from build/gds |
 | `make boost-off` | doc/boost.csv, rise and fall with and without the boost at every corner |
 | `make crossings` | doc/crossings.rst from the report of `signoff run bench/crossings.toml`, each block's shortest bench, the loops and the step at nine crossings of the corners |
-| `make half-fall` | the half-scale fall (code 0 to 16 and back) at every corner, a record that no row reads |
+| `make half-fall` | doc/half_fall.txt, the half-scale fall (code 0 to 16 and back) at every corner, a record that no row reads |
 | `make stress-table` | doc/stress.csv, every MOS's worst terminal voltages at ff_hot and fs_hot |
 | `make model-figures` | doc/model_rise.png, doc/linearity.png and doc/column.png from build/model |
 | `make logic`, `make flow` | the latch's testbench and its stock OpenROAD flow alone |
