@@ -17,9 +17,10 @@ CT31  t31   0     34p
 
 .control
 save far
-* ngspice caps the step at the print step unless a maximum is given. A 100 ns maximum moved
-* the rise by 0.01 us at tt (2.782 to 2.791 us) and the wake by 5 ns, against rows of 15 us.
-tran 10n 105u 0 100n
+* The step stays at the 10 ns print step, because the first rise's overshoot lies near the
+* 20 mV band at ff_hot, where a 100 ns step damped it below the band and the rise read 2.69 us
+* where it takes 3.62 us.
+tran 10n 105u
 
 * ideal levels of codes 0 and 31, 0.0452 V a code from REFL
 let level_low  = 0.2

@@ -1151,9 +1151,12 @@ The following changes were made. No row, corner, sample count, block or logic le
   half-scale rise and the carry fall from code 16 to 15, which switches every bit), where it ran
   twelve. The shorter lines that it dropped (1-LSB steps, and steps between mid codes) are run at
   every corner by the partial bench.
-- The hold and wake benches step up to 250 ns between edges, the startup bench up to 100 ns, and
-  the select bench holds each code 1 us and reads the tree output 0.9 us after its edge, with steps
-  up to 100 ns.
+- The hold and wake benches step up to 250 ns between edges, and the select bench holds each code
+  1 us and reads the tree output 0.9 us after its edge, with steps up to 100 ns. The startup bench
+  was tried with steps up to 100 ns and kept at its 10 ns print step: at tt the rise moved by 0.01
+  us, but at ff_hot, where the first rise overshoots near the 20 mV band, the longer step damped
+  the overshoot below the band and the rise read 2.69 us where it takes 3.62 us (the CI runs of
+  this change printed 2.69 us, the datasheet's run 3.62 us).
 - The select and tap benches share one rig (bench/tap_rig.sp) of the string, the five shifters
   and the tree, whose output is loaded by a copy of the input pair's gates, inverted as in the
   buffer. The buffer, the boost and their loops no longer run in the select bench, which made a
@@ -1204,8 +1207,8 @@ about 15%, and the figures that moved.
      - the same
    * - startup
      - 74
-     - 27
-     - rise_us 2.782 to 2.791 us, wake_us -0.214 to -0.219 us
+     - 74, kept
+     - a 100 ns step gave 27 s but moved rise_us at ff_hot from 3.62 to 2.69 us
    * - wake
      - 58
      - 52
