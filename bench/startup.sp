@@ -19,7 +19,7 @@ CT31  t31   0     34p
 save far
 * The step stays at the 10 ns print step, because the first rise's overshoot lies near the
 * 20 mV band at ff_hot, where a 100 ns step damped it below the band and the rise read 2.69 us
-* where it takes 3.62 us.
+* where it takes 3.56 us.
 tran 10n 105u
 
 * ideal levels of codes 0 and 31, 0.0452 V a code from REFL

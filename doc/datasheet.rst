@@ -128,11 +128,13 @@ against the MOS corner.
 
 The following table gives every row of the specification and of the project at its worst corner,
 with the corner in parentheses. The figures come from the sign-off run of the clean-clone
-``.ci/run`` of commit 5441dde, with the buffer and the boost simulated from their drawn and
+``.ci/run`` of commit 39b831a, with the buffer and the boost simulated from their drawn and
 extracted layouts, the other blocks from their schematics with estimated wire loads, and the
-fixed-seed mismatch samples. The model column is the model bench of the same run, at every corner
-on the extracted buffer and boost. The crossing rows are run at ff, -40 C, 3.0 V and at ss, 105 C,
-3.0 V. The schematic figures of the same design are given in the README.
+fixed-seed mismatch samples. The two start-up rows come from ``signoff sim signoff/channel.toml
+startup`` at every corner on commit ca95fd1, because that CI run stepped the start-up bench up to 100 ns,
+which the bench no longer does. The model column is the model bench of the same CI run, at every
+corner on the extracted buffer and boost. The crossing rows are run at ff, -40 C, 3.0 V and at ss,
+105 C, 3.0 V. Every corner crossing of the blocks' shortest benches is in doc/crossings.rst.
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +151,7 @@ on the extracted buffer and boost. The crossing rows are run at ff, -40 C, 3.0 V
      - 15 us
      - stretch 8 us met
    * - The same, 10 mismatch samples at sf_cold
-     - 3.17 us
+     - 3.18 us
      -
      - 15 us
      - stretch 8 us met
@@ -194,7 +196,7 @@ on the extracted buffer and boost. The crossing rows are run at ff, -40 C, 3.0 V
      - 1.5
      - 20 samples 1.035
    * - Pull-up held at 1.6 V over its idle value
-     - 0.953 (sf_cold)
+     - 0.966 (fs_hot)
      -
      - 1.5
      - 20 samples 0.966
@@ -249,12 +251,12 @@ on the extracted buffer and boost. The crossing rows are run at ff, -40 C, 3.0 V
      - 1 at most
      - project's rows
    * - Wake with IBIAS after VDD, line at 0 V
-     - 0.24 us (fs_hot)
+     - 0.25 us (fs_hot)
      -
      - 15 us
      - project's row
    * - First full-scale rise after that start
-     - 3.62 us (ff_hot)
+     - 3.56 us (ff_hot)
      -
      - 15 us
      - project's row
@@ -267,6 +269,21 @@ on the extracted buffer and boost. The crossing rows are run at ff, -40 C, 3.0 V
      - 0
      -
      - 0
+     - project's row
+   * - Wrong codes and shifter states of the static tap bench
+     - 0
+     -
+     - 0
+     - project's row
+   * - Systematic error plus three offset sigmas, the model's accuracy part alone
+     -
+     - 5.83 mV (tt)
+     - 22.6 mV
+     - project's row
+   * - Current of the sources that hold DB, SW and DF in the loop bench
+     - 0.93 nA (ff_hot)
+     -
+     - 10 nA
      - project's row
 
 Offset sigma and quiescent current are judged at tt only. The model's offset sigma is

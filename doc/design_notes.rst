@@ -1155,8 +1155,9 @@ The following changes were made. No row, corner, sample count, block or logic le
   1 us and reads the tree output 0.9 us after its edge, with steps up to 100 ns. The startup bench
   was tried with steps up to 100 ns and kept at its 10 ns print step: at tt the rise moved by 0.01
   us, but at ff_hot, where the first rise overshoots near the 20 mV band, the longer step damped
-  the overshoot below the band and the rise read 2.69 us where it takes 3.62 us (the CI runs of
-  this change printed 2.69 us, the datasheet's run 3.62 us).
+  the overshoot below the band and the rise read 2.69 us where it takes 3.56 us (the CI runs of
+  commits ee52676 and 39b831a printed 2.69 us, and a signoff sim of the startup bench at its 10 ns
+  step on commit ca95fd1 3.56 us).
 - The select and tap benches share one rig (bench/tap_rig.sp) of the string, the five shifters
   and the tree, whose output is loaded by a copy of the input pair's gates, inverted as in the
   buffer. The buffer, the boost and their loops no longer run in the select bench, which made a
@@ -1208,7 +1209,7 @@ about 15%, and the figures that moved.
    * - startup
      - 74
      - 74, kept
-     - a 100 ns step gave 27 s but moved rise_us at ff_hot from 3.62 to 2.69 us
+     - a 100 ns step gave 27 s but moved rise_us at ff_hot from 3.56 to 2.69 us
    * - wake
      - 58
      - 52

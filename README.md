@@ -39,36 +39,34 @@ bench/. The datasheet is doc/datasheet.rst.
 ## 2 Results
 
 The following table gives the rows that the tracking bias, the boosted fall and the release of the
-rise changed, each at its worst over the five corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) and the
-crossing rows at ff, -40 C, 3.0 V and ss, 105 C, 3.0 V. The schematic column comes from one `signoff
-sim signoff/channel.toml step partial hold loop_tripped idle offset --schematic --samples 0`, and
-`loop` from a second such run. The extracted column comes from `make crossings` (doc/crossings.rst),
-which ran the step, loop and tripped-loop benches on the drawn and extracted buffer and boost at
-nine crossings, ss_cold among them. Every row of the specification and of the project, on the
-drawn and extracted buffer and boost at every corner, is given in the datasheet (section 4) from the
-sign-off run of a clean-clone `.ci/run`. Three rows are unmet at one corner each and are listed in
+rise changed, each at its worst over the five corners (tt, ss_cold, ff_hot, sf_cold, fs_hot), on
+the drawn and extracted buffer and boost. The first column comes from the sign-off run of the
+clean-clone `.ci/run` of commit 39b831a. The second comes from `make crossings` on commit
+ca95fd1 (doc/crossings.rst), which runs the blocks' shortest benches and the step at nine
+crossings of the corners, ss_cold among them. Every row of the specification and of the project is
+given in the datasheet (section 4). Three rows are unmet at one corner each and are listed in
 signoff/pending: the model's rise, fall and half-scale settling against the transistors' miss 15%
-at fs_hot (31.5% and 26.4%) and sf_cold (37.8%), where the overshoot of both lies within 3 mV of
+at fs_hot (31.5% and 26.4%) and sf_cold (37.9%), where the overshoot of both lies within 3 mV of
 the 20 mV settling band (datasheet section 11).
 
-| Row | Schematic | Extracted (crossings) | Limit |
+| Row | Five corners (CI) | Crossings | Limit |
 |---|---|---|---|
-| Rising step 0.2 to 1.6 V, within 20 mV | 3.45 us (ff_hot) | 3.56 us (ff, 105 C, 3.0 V) | 15 us (stretch 8 us) |
-| Falling step 1.6 to 0.2 V, within 20 mV | 2.50 us (ff_hot) | 2.47 us (ff, 105 C, 3.0 V) | 15 us (target 4 us) |
-| Phase margin, worst of 0.2, 0.9, 1.6 V | 58.5 deg (ff_hot) | 57.4 deg (ff, 105 C, 3.0 V) | 50 deg |
-| Phase margin, rise tripped or fall tripped | 54.7 deg (ff_hot) | 53.3 deg (ff, 105 C, 3.0 V) | 50 deg |
-| Far-end overshoot, full-scale rise | 21.2 mV (ff_hot) | 21.2 mV (ff, 105 C, 3.0 V) | 45.2 mV |
-| Far-end overshoot, half-scale rise | 36.5 mV (ff_hot) | | 45.2 mV |
+| Rising step 0.2 to 1.6 V, within 20 mV | 3.63 us (ff_hot) | 3.57 us (ff, 105 C, 3.0 V) | 15 us (stretch 8 us) |
+| Falling step 1.6 to 0.2 V, within 20 mV | 2.40 us (ff_hot) | 2.47 us (ff, 105 C, 3.0 V) | 15 us (target 4 us) |
+| Phase margin, worst of 0.2, 0.9, 1.6 V | 57.8 deg (ff_hot) | 57.4 deg (ff, 105 C, 3.0 V) | 50 deg |
+| Phase margin, rise tripped or fall tripped | 53.9 deg (ff_hot) | 53.3 deg (ff, 105 C, 3.0 V) | 50 deg |
+| Far-end overshoot, full-scale rise | 22.8 mV (ff_hot) | 21.2 mV (ff, 105 C, 3.0 V) | 45.2 mV |
+| Far-end overshoot, half-scale rise | 41.1 mV (ff_hot) | | 45.2 mV |
 | Switch openings on 1-, 2- and 4-LSB rises | 0, 0, 1 | | 1 at most |
-| Fall detector trips on a fall, during a rise, on 1-, 2-, 4-LSB falls | 1, 0, (0, 0, 1) | 1, 0 | 1, 0, 1 at most |
-| Quiescent current, string excluded, tt | 11.06 uA | | 12 uA |
-| Pull-up held at 0.2 V and 1.6 V over its idle value | 1.045, 0.966 | | 1.5 |
+| Fall detector trips on a fall, during a rise, on 1-, 2-, 4-LSB falls | 1, 0, (0, 0, 1) | | 1, 0, 1 at most |
+| Quiescent current, string excluded, tt | 11.06 uA | 11.41 uA (sf, -40 C, 3.6 V) | 12 uA |
+| Pull-up held at 0.2 V and 1.6 V over its idle value | 1.045 (sf_cold), 0.966 (fs_hot) | 1.045 (sf, -40 C, 3.6 V), 0.965 (ff, 105 C, wcs passives) | 1.5 |
 | Pull-up after the rise over its idle value | 0.912 (sf_cold) | 0.912 (ff, -40 C, 3.0 V) | 0.8 to 1.25 |
-| Fall detector trip above idle GATE (drawn boost alone, schematic) | 37 to 45 mV | | 30 to 80 mV |
+| Fall detector trip above idle GATE (drawn boost alone) | 36.9 to 46.6 mV | | 30 to 80 mV |
 
 The drawn blocks also pass their own configurations (signoff/buffer.toml and signoff/boost.toml,
-DRC, LVS and one row at every corner): the buffer alone has 54.3 degrees of phase margin or more,
-and the detector trips 64 to 92 mV below its idle GATE level. The line latch has no mismatch
+DRC, LVS and one row at every corner): the buffer alone has 59.6 degrees of phase margin or more,
+and the detector trips 61.9 to 92.2 mV below its idle GATE level (CI run of commit 39b831a). The line latch has no mismatch
 against its reference model and no unknown output after reset (logic bench), and the stock flow
 routes it with no violation, with 29.02 ns of setup slack at the slow corner and 0.106 ns of hold
 slack at the fast corner, both with a 5% derate (flow bench). The planted faults of the channel are
@@ -123,7 +121,8 @@ run `signoff run` on every configuration in signoff/:
     make test
 
 Both commands first install the Python packages of requirements.txt that are missing (`make
-setup`). The following targets are run outside CI and their results are committed:
+setup`). CI (`.ci/run`) runs the main job beside the tests, leaves the committed plots as they are,
+and prints its elapsed time and the CPU seconds of every process it waited for. The following targets are run outside CI and their results are committed:
 
 | Target | Result |
 |---|---|
