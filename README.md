@@ -41,9 +41,9 @@ bench/. The datasheet is doc/datasheet.rst.
 The following table gives the rows that the tracking bias, the boosted fall and the release of the
 rise changed, each at its worst over the five corners (tt, ss_cold, ff_hot, sf_cold, fs_hot), on
 the drawn and extracted buffer and boost. The first column comes from the sign-off run of the
-clean-clone `.ci/run` of commit 39b831a. The second comes from `make crossings` on commit
-ca95fd1 (doc/crossings.rst), which runs the blocks' shortest benches and the step at nine
-crossings of the corners, ss_cold among them. Every row of the specification and of the project is
+clean-clone `.ci/run` of commit 39b831a. The second comes from `make crossings`, which runs the
+blocks' shortest benches and the step at nine crossings of the corners, ss_cold among them; its
+record, doc/crossings.rst, names the commit and that every input of its run is unchanged there. Every row of the specification and of the project is
 given in the datasheet (section 4). Three rows are unmet at one corner each and are listed in
 signoff/pending: the model's rise, fall and half-scale settling against the transistors' miss 15%
 at fs_hot (31.5% and 26.4%) and sf_cold (37.9%), where the overshoot of both lies within 3 mV of
