@@ -1226,3 +1226,69 @@ about 15%, and the figures that moved.
      - 296
      - 234
      - the same; model_accuracy alone 42 s
+
+Two clean-clone runs of ``.ci/run`` with an empty HOME measured the result. The run of commit
+ee52676 (the benches above without the select rig, the model's changes and the rise deck's 20 ns
+step) took 1381 s and 9,933 CPU-seconds. The run of commit 39b831a took 1271 s and 8,797
+CPU-seconds, both with exit 0 and channel.toml OPEN on the three model rows only. The following
+table gives the seconds of each bench's runs added up, in that run and in the run of commit
+d31d08d, with every run sharing the machine with seven others.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - d31d08d (s)
+     - 39b831a (s)
+   * - sequence (and the main job)
+     - 5 (1)
+     - 2866 (577)
+     - 1515 (about 300)
+   * - step and rise
+     - 27
+     - 2550
+     - 909 and 543
+   * - select
+     - 7
+     - 1482
+     - 1120
+   * - model and model_accuracy
+     - 5 and 1
+     - 1418
+     - 1252 and 19
+   * - boost_trip
+     - 5
+     - 1179
+     - 28 (the check)
+   * - partial
+     - 5
+     - 942
+     - 897
+   * - hold
+     - 25
+     - 1142
+     - 1309
+   * - startup
+     - 5
+     - 370
+     - 209 (at the 100 ns step since undone)
+   * - wake
+     - 5
+     - 317
+     - 365
+   * - tree, string and model faults
+     - 15
+     - about 2,320
+     - 18 (the check, five faults)
+
+The hold and wake benches ran longer than before although they take fewer time points, and one
+hold run alone took 36 s early in this work and 45 s later on an idle machine, so the machine's own
+speed varies by about a quarter between runs. The wall time is within the 1,800 s that CI aims at,
+but the CPU time is not within 7,000 s. What remains is mostly code edges through the level
+shifters (about 12 ms a time point for 500 points an edge) in every bench that moves the code, the
+latch's 460 transistors at every time point of the sequence, and the 5 ns step that the settling
+figures need. The candidates not taken here are: saving only the channel's nets in the sequence
+(about a fifth of its time goes to storing the 3,953 inner nodes of the transistor models, but the
+extracted cells' nets are named only at run time), shorter windows for the small steps of the
+partial bench, and two clock pulses a line in the sequence where it gives three.
