@@ -1230,7 +1230,9 @@ about 15%, and the figures that moved.
 Two clean-clone runs of ``.ci/run`` with an empty HOME measured the result. The run of commit
 ee52676 (the benches above without the select rig, the model's changes and the rise deck's 20 ns
 step) took 1381 s and 9,933 CPU-seconds. The run of commit 39b831a took 1271 s and 8,797
-CPU-seconds, both with exit 0 and channel.toml OPEN on the three model rows only. The following
+CPU-seconds, both with exit 0 and channel.toml OPEN on the three model rows only. The run of
+commit dad0710, with the startup bench back at its 10 ns step, took 1304 s and 8,890 CPU-seconds
+with the same verdicts. The following
 table gives the seconds of each bench's runs added up, in that run and in the run of commit
 d31d08d, with every run sharing the machine with seven others.
 
