@@ -320,7 +320,7 @@ and the pull-up current (``signoff sim signoff/channel.toml step partial --schem
   once (pull-up peak 11.6 uA at tt).
 
 The following table gives the rising and falling settling times with the boost and with a copy whose
-detectors are both held off (``make boost-off``, schematic, doc/boost.csv).
+detectors are both held off (``make boost-off`` on commit 01d0685, schematic, doc/boost.csv).
 
 .. list-table::
    :header-rows: 1
@@ -341,7 +341,7 @@ detectors are both held off (``make boost-off``, schematic, doc/boost.csv).
    * - ss_cold
      - 2.92 us
      - 12.00 us
-     - 4.10
+     - 4.11
      - 1.93 us
      - 4.90 us
    * - ff_hot
@@ -353,7 +353,7 @@ detectors are both held off (``make boost-off``, schematic, doc/boost.csv).
    * - sf_cold
      - 2.83 us
      - 11.83 us
-     - 4.18
+     - 4.19
      - 1.90 us
      - 4.84 us
    * - fs_hot

@@ -76,16 +76,16 @@ and accuracy_budget, the model's accuracy part run alone) and a hold register en
 (latch_bench). The buffer's own configuration plants a dropped gate wire of the input pair in its
 layout (LVS).
 
-The speed of the boost is judged against a copy with both detectors held off (make boost-off, step
-bench, schematic). The following table gives the rising and falling settling times of both and the
+The speed of the boost is judged against a copy with both detectors held off (make boost-off on
+commit 01d0685, step bench, schematic). The following table gives the rising and falling settling times of both and the
 rise's speed-up, from doc/boost.csv.
 
 | Corner | Rise, boost | Rise, held off | Speed-up | Fall, boost | Fall, held off |
 |---|---|---|---|---|---|
 | tt | 2.71 us | 11.36 us | 4.20 | 1.79 us | 4.47 us |
-| ss_cold | 2.92 us | 12.00 us | 4.10 | 1.93 us | 4.90 us |
+| ss_cold | 2.92 us | 12.00 us | 4.11 | 1.93 us | 4.90 us |
 | ff_hot | 3.45 us | 10.78 us | 3.12 | 2.50 us | 4.06 us |
-| sf_cold | 2.83 us | 11.83 us | 4.18 | 1.90 us | 4.84 us |
+| sf_cold | 2.83 us | 11.83 us | 4.19 | 1.90 us | 4.84 us |
 | fs_hot | 2.58 us | 10.97 us | 4.26 | 1.69 us | 4.12 us |
 
 The far end at every corner with and without the boost (make boost-off) is shown below.
