@@ -230,7 +230,8 @@ corner on the extracted buffer and boost. The crossing rows are run at ff, -40 C
      -
      - 1 and 0
      - project's rows
-   * - Detector trips before the first code edge
+   * - Detector trips before the first code edge, supplies and IBIAS standing from the
+       operating point
      - 0, also 20 samples
      -
      - 0
@@ -250,7 +251,8 @@ corner on the extracted buffer and boost. The crossing rows are run at ff, -40 C
      -
      - 1 at most
      - project's rows
-   * - Wake with IBIAS after VDD, line at 0 V
+   * - Wake after IBIAS, line at 0 V, code 0 (VDD and VDDO ramped from 0 V in 5 us, IBIAS
+       ramped on from 20 to 25 us, timed from 25 us)
      - 0.25 us (fs_hot)
      -
      - 15 us
@@ -285,6 +287,13 @@ corner on the extracted buffer and boost. The crossing rows are run at ff, -40 C
      -
      - 10 nA
      - project's row
+
+The wake time is that of the start-up bench's own start. After a faster supply ramp the line can
+start below code 0's level. Before IBIAS arrives the rise detector can stand tripped, with SW at
+VDD, PUB above VBP and the pull-up off, and the switch then stays open until the 20 nA bleed has
+pulled PUB down to VBP, so the wake lasts several microseconds at the cold corners. No bench of the
+project times such a start. For the same reason the row on detector trips before the first code edge
+holds for supplies and IBIAS that stand before the run, not through a power-up.
 
 Offset sigma and quiescent current are judged at tt only. The model's offset sigma is
 1.62 mV at tt against 1.55 mV from the 50 fixed-seed mismatch samples of the offset
