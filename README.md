@@ -120,6 +120,13 @@ run `signoff run` on every configuration in signoff/:
 
     make test
 
+The tests also measure the space beside wide metal lines of both drawn cells (the kit's M1.e, M1.f,
+Mn.e and Mn.f values, Metal1 to Metal5) with layout/wide_space.py, because the sign-off's DRC run
+does not report a space under 0.24 um between two separate Metal2 lines that are both 0.4 um wide.
+Both cells meet them. The check's own cases are planted geometry
+(tests/cases/wide_space/cases.toml) and a planted layout bug, a patch applied to a copy of the
+layout script.
+
 Both commands first install the Python packages of requirements.txt that are missing (`make
 setup`). CI (`.ci/run`) runs the main job beside the tests, leaves the committed plots as they are,
 and prints its elapsed time and the CPU seconds of every process it waited for. The following targets are run outside CI and their results are committed:
