@@ -214,6 +214,10 @@ These failures were met while drawing buffer and boost (layout/draw.py) and were
   pads on 0.3 um wires left notches. The jumper was moved inside the bar and every wire is 0.4 um wide.
 - DRC V1.b: a Metal1 jog in the boost put a second Via1 0.2 um from the first. The jog became a
   straight bar.
+- DRC M2.e: DF's Metal2 riser to XMF1P's drain lay 0.23 um from DETF's riser to its gate over
+  5.3 um, and both are 0.4 um wide, where 0.24 um is needed. The sign-off's DRC run does not report
+  a space between two such wide lines, so the riser passed it. It was moved 20 nm to the right, and
+  the tests now measure the space beside wide lines of both cells (layout/wide_space.py).
 - LVS of the buffer found five NMOS in the layout against three in the schematic: the degeneration
   bypass had been drawn, but the netlist edit that should have added it had not matched its line and
   had left the netlist unchanged. The netlist now holds XMBA and XMBB, and the runs of attempts 1 to 3
